@@ -1,0 +1,37 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+ENCODER_DIR := build/encoder
+
+.PHONY: encoder lock clean test sine signoff
+.DELETE_ON_ERROR:
+
+encoder: $(ENCODER_DIR)/encoder.spice
+
+# gate netlist
+# abc hangs when its temporary folder has a long path, so yosys gets TMPDIR=/tmp.
+$(ENCODER_DIR)/encoder.v: rtl/encoder.sv scripts/synth.tcl
+	mkdir -p $(ENCODER_DIR)
+	TMPDIR=/tmp BUILD_DIR=$(ENCODER_DIR) yosys -q -l $(ENCODER_DIR)/synth.log -c scripts/synth.tcl
+
+# transistor netlist
+$(ENCODER_DIR)/encoder.spice: $(ENCODER_DIR)/encoder.v scripts/cdl.tcl
+	BUILD_DIR=$(ENCODER_DIR) openroad -no_init -no_splash -exit -log $(ENCODER_DIR)/cdl.log scripts/cdl.tcl
+
+CONFIGS := $(filter-out signoff/corners.toml %.limits.toml,$(wildcard signoff/*.toml))
+
+test:
+	tclsh tests/measure.test
+
+sine: encoder
+	signoff sim signoff/littap.toml sine --corner tt
+
+# every configuration; SIGNOFF OPEN passes, SIGNOFF FAIL stops the build
+signoff: encoder
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf $(ENCODER_DIR)

@@ -1,0 +1,18 @@
+.include preamp.spice
+.include strongarm.spice
+.include srlatch.spice
+
+.subckt comparator VIN VREF CLK Q VBN VDDA VDDD VSS
+
+xpre VIN VREF OUTP OUTN VBN VDDA VSS preamp
+xlatch OUTP OUTN CLK SETB RSTB VDDD VSS strongarm
+xsr SETB RSTB Q QB VDDD VSS srlatch
+
+* QB dummy, matches the flip-flop D input on Q
+xdummy QB VSS VSS VDDD VDDD DUMMY sky130_fd_sc_hd__buf_1
+
+* estimated wire
+cw_outp OUTP VSS 3f
+cw_outn OUTN VSS 3f
+
+.ends comparator

@@ -1,0 +1,291 @@
+namespace eval measure {}
+
+# table written by ngspice wrdata with wr_singlescale and wr_vecnames
+proc measure::read_table {path} {
+    if {![file readable $path]} {
+        error "no waveform file $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+
+    set names [string tolower [lindex $lines 0]]
+    if {[llength $names] < 2 || [lindex $names 0] ne "time"} {
+        error "$path: the first line must name the columns, starting with time"
+    }
+    set width [llength $names]
+    foreach name $names {
+        dict set table $name {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        if {[llength $line] != $width} {
+            error "$path line $row: [llength $line] values where $width columns are named"
+        }
+        foreach name $names value $line {
+            if {![string is double -strict $value]} {
+                error "$path line $row: '$value' is not a number"
+            }
+            dict lappend table $name $value
+        }
+    }
+    set times [dict get $table time]
+    if {[llength $times] < 2} {
+        error "$path: fewer than two time points"
+    }
+    set previous -Inf
+    foreach time $times {
+        if {$time < $previous} {
+            error "$path: time runs backwards at $time"
+        }
+        set previous $time
+    }
+    return $table
+}
+
+proc measure::column {table name} {
+    set name [string tolower $name]
+    if {![dict exists $table $name]} {
+        error "no column $name among [dict keys $table]"
+    }
+    return [dict get $table $name]
+}
+
+# linear interpolation; the first index with time >= t found by bisection
+proc measure::locate {times t} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$t < [lindex $times 0] || $t > [lindex $times $high]} {
+        error "time $t is outside the record [lindex $times 0] to [lindex $times $high]"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] < $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $high
+}
+
+proc measure::at {times values t} {
+    set index [locate $times $t]
+    if {$index == 0} {
+        return [lindex $values 0]
+    }
+    set t0 [lindex $times [expr {$index - 1}]]
+    set t1 [lindex $times $index]
+    set v0 [lindex $values [expr {$index - 1}]]
+    set v1 [lindex $values $index]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+proc measure::crossings {times values level edge} {
+    if {$edge ni {rise fall}} {
+        error "edge must be rise or fall, not $edge"
+    }
+    set found {}
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        set rising [expr {$v0 < $level && $v1 >= $level}]
+        set falling [expr {$v0 > $level && $v1 <= $level}]
+        if {($edge eq "rise" && $rising) || ($edge eq "fall" && $falling)} {
+            lappend found [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $found
+}
+
+# trapezoidal mean over a window
+proc measure::average {times values start stop} {
+    if {$stop <= $start} {
+        error "empty window $start to $stop"
+    }
+    locate $times $start
+    locate $times $stop
+    set area 0.0
+    set t0 $start
+    set v0 [at $times $values $start]
+    foreach t1 $times v1 $values {
+        if {$t1 <= $start} {
+            continue
+        }
+        if {$t1 >= $stop} {
+            break
+        }
+        set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+        set t0 $t1
+        set v0 $v1
+    }
+    set area [expr {$area + 0.5 * ($v0 + [at $times $values $stop]) * ($stop - $t0)}]
+    return [expr {$area / ($stop - $start)}]
+}
+
+proc measure::peak_deviation {times values reference start stop} {
+    set peak [expr {abs([at $times $values $start] - $reference)}]
+    foreach t $times v $values {
+        if {$t > $start && $t < $stop} {
+            set peak [expr {max($peak, abs($v - $reference))}]
+        }
+    }
+    return [expr {max($peak, abs([at $times $values $stop] - $reference))}]
+}
+
+# bits most significant first, each a voltage against the logic threshold
+proc measure::code {voltages threshold} {
+    set value 0
+    foreach voltage $voltages {
+        set value [expr {2 * $value + ($voltage > $threshold)}]
+    }
+    return $value
+}
+
+proc measure::ideal_code {vin vrefn vrefp levels} {
+    set step [expr {($vrefp - $vrefn) / double($levels)}]
+    set value [expr {int(floor(($vin - $vrefn) / $step))}]
+    return [expr {min(max($value, 0), $levels - 1)}]
+}
+
+proc measure::missing_codes {codes levels} {
+    set missing 0
+    for {set value 0} {$value < $levels} {incr value} {
+        if {$value ni $codes} {
+            incr missing
+        }
+    }
+    return $missing
+}
+
+# Transition levels from a linear ramp by code density. Sample i lies at
+# first + i*step, so the level below which N samples fall is taken as
+# first + (N - 0.5)*step.
+proc measure::transitions {inputs codes levels} {
+    set count [llength $inputs]
+    if {$count != [llength $codes] || $count < 2 * $levels} {
+        error "a ramp of $count samples cannot place $levels codes"
+    }
+    if {[lindex $codes 0] != 0 || [lindex $codes end] != $levels - 1} {
+        error "the ramp must start in code 0 and end in code [expr {$levels - 1}]"
+    }
+    set first [lindex $inputs 0]
+    set step [expr {([lindex $inputs end] - $first) / ($count - 1.0)}]
+    if {$step <= 0} {
+        error "the ramp does not rise"
+    }
+    foreach lower [lrange $inputs 0 end-1] upper [lrange $inputs 1 end] {
+        if {abs($upper - $lower - $step) > 0.1 * $step} {
+            error "the ramp is not linear between $lower and $upper"
+        }
+    }
+    set found {}
+    for {set value 1} {$value < $levels} {incr value} {
+        set below 0
+        foreach code $codes {
+            incr below [expr {$code < $value}]
+        }
+        lappend found [expr {$first + ($below - 0.5) * $step}]
+    }
+    return $found
+}
+
+# DNL over the inner codes 1 .. levels-2, INL over every transition, no
+# end-point correction
+proc measure::linearity {found vrefn vrefp} {
+    set levels [expr {[llength $found] + 1}]
+    set lsb [expr {($vrefp - $vrefn) / double($levels)}]
+    set inl 0.0
+    set index 1
+    foreach level $found {
+        set ideal [expr {$vrefn + $index * $lsb}]
+        set inl [expr {max($inl, abs($level - $ideal) / $lsb)}]
+        incr index
+    }
+    set dnl 0.0
+    foreach lower [lrange $found 0 end-1] upper [lrange $found 1 end] {
+        set dnl [expr {max($dnl, abs(($upper - $lower) / $lsb - 1.0))}]
+    }
+    return [dict create dnl $dnl inl $inl]
+}
+
+# successive-approximation record: each step is an input and the decision
+proc measure::threshold {steps resolution} {
+    set low -Inf
+    set high Inf
+    foreach step $steps {
+        lassign $step input decision
+        if {![string is double -strict $input] || $decision ni {0 1}} {
+            error "bad search step '$step'"
+        }
+        if {$decision} {
+            set high [expr {min($high, $input)}]
+        } else {
+            set low [expr {max($low, $input)}]
+        }
+    }
+    if {$low == -Inf || $high == Inf} {
+        error "the search never bracketed the threshold"
+    }
+    if {$low >= $high} {
+        error "the decisions contradict each other between $high and $low"
+    }
+    if {$high - $low > $resolution} {
+        error "the search stopped [expr {$high - $low}] wide, more than $resolution"
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# Decision instants are the rising crossings of the comparators' clock.
+proc measure::instants {table clock} {
+    set times [column $table time]
+    set supply [column $table v(vsup)]
+    set level [expr {0.5 * [lindex $supply 0]}]
+    return [crossings $times [column $table $clock] $level rise]
+}
+
+proc measure::codes_at {table bits instants delay} {
+    set times [column $table time]
+    set threshold [expr {0.5 * [lindex [column $table v(vsup)] 0]}]
+    set found {}
+    foreach instant $instants {
+        set voltages {}
+        foreach bit $bits {
+            lappend voltages [at $times [column $table $bit] [expr {$instant + $delay}]]
+        }
+        lappend found [code $voltages $threshold]
+    }
+    return $found
+}
+
+# supply power as a buffer on the same supply would draw it
+proc measure::power {table currents start stop} {
+    set times [column $table time]
+    set supply [column $table v(vsup)]
+    set total 0.0
+    foreach name $currents {
+        set drawn {}
+        foreach volts $supply amps [column $table $name] {
+            lappend drawn [expr {-$volts * $amps}]
+        }
+        set total [expr {$total + [average $times $drawn $start $stop]}]
+    }
+    return $total
+}
+
+proc measure::report {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc measure::run_dir {} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not set"
+    }
+    return $::env(SIGNOFF_DIR)
+}

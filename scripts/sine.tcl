@@ -1,0 +1,38 @@
+source [file join [file dirname [info script]] measure.tcl]
+
+set settle 8
+set samples 128
+set levels 16
+set bits {v(dout3) v(dout2) v(dout1) v(dout0)}
+set currents {i(vdda) i(vddd) i(vrefp)}
+
+set table [measure::read_table [file join [measure::run_dir] sine.txt]]
+set times [measure::column $table time]
+set ladder [measure::column $table v(xdut.l8)]
+set tap [measure::column $table v(xdut.t8)]
+
+set instants [measure::instants $table v(xdut.clkc)]
+if {[llength $instants] < $settle + $samples} {
+    error "[llength $instants] decisions, [expr {$settle + $samples}] needed"
+}
+set period [expr {[lindex $instants 1] - [lindex $instants 0]}]
+
+# static taps just before the clock starts, with the input at mid-scale
+set quiet [expr {[lindex $instants 0] - 0.5 * $period}]
+set ladder_static [measure::at $times $ladder $quiet]
+set tap_static [measure::at $times $tap $quiet]
+
+set measured [lrange $instants $settle [expr {$settle + $samples - 1}]]
+set start [lindex $measured 0]
+set stop [expr {$start + $samples * $period}]
+
+set tap_error 0.0
+foreach instant $measured {
+    set tap_error [expr {max($tap_error, abs([measure::at $times $tap $instant] - $tap_static))}]
+}
+set codes [measure::codes_at $table $bits $measured [expr {2.125 * $period}]]
+
+measure::report ladder_ripple_mv [expr {1e3 * [measure::peak_deviation $times $ladder $ladder_static $start $stop]}]
+measure::report tap_error_mv [expr {1e3 * $tap_error}]
+measure::report missing_codes [measure::missing_codes $codes $levels]
+measure::report power_mw [expr {1e3 * [measure::power $table $currents $start $stop]}]

@@ -1,0 +1,362 @@
+package require tcltest
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set scripts [file join [file dirname $here] scripts]
+set cases [file join $here cases]
+source [file join $scripts measure.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc ramp_table {} {
+    measure::read_table [file join $::cases wave_good.txt]
+}
+
+# reading
+
+test read-good {columns by name} -body {
+    set table [ramp_table]
+    list [measure::column $table time] [measure::column $table V(A)]
+} -result {{0 1e-9 2e-9} {0 1 2}}
+
+test read-missing-file {a missing file fails} -body {
+    measure::read_table [file join $cases no_such_file.txt]
+} -returnCodes error -match glob -result {no waveform file*}
+
+test read-garbled {a garbled number fails} -body {
+    measure::read_table [file join $cases wave_garbled.txt]
+} -returnCodes error -match glob -result {*is not a number}
+
+test read-short-row {a short row fails} -body {
+    measure::read_table [file join $cases wave_short_row.txt]
+} -returnCodes error -match glob -result {*2 values where 3 columns*}
+
+test read-no-header {a file without names fails} -body {
+    measure::read_table [file join $cases wave_no_header.txt]
+} -returnCodes error -match glob -result {*must name the columns*}
+
+test read-backwards {time running backwards fails} -body {
+    measure::read_table [file join $cases wave_backwards.txt]
+} -returnCodes error -match glob -result {*runs backwards*}
+
+test column-missing {an absent column fails} -body {
+    measure::column [ramp_table] v(c)
+} -returnCodes error -match glob -result {no column v(c)*}
+
+# waveform arithmetic
+
+test at-interpolates {linear between points} -body {
+    near [measure::at {0 1 2} {0 10 30} 1.5] 20 1e-12
+} -result 1
+
+test at-outside {a time outside the record fails} -body {
+    measure::at {0 1 2} {0 1 2} 2.5
+} -returnCodes error -match glob -result {*outside the record*}
+
+test crossings-edges {rising and falling edges of a 100 MHz sine} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 2000} {incr i} {
+        lappend times [expr {$i * 1e-11}]
+        lappend values [expr {sin(2 * acos(-1) * 1e8 * $i * 1e-11)}]
+    }
+    set rises [measure::crossings $times $values 0.5 rise]
+    set falls [measure::crossings $times $values 0.5 fall]
+    list [llength $rises] [near [lindex $rises 0] [expr {1e-8 / 12}] 2e-12] \
+        [near [lindex $falls 0] [expr {5e-8 / 12}] 2e-12]
+} -result {2 1 1}
+
+test crossings-bad-edge {an unknown edge fails} -body {
+    measure::crossings {0 1} {0 1} 0.5 up
+} -returnCodes error -match glob -result {edge must be*}
+
+test average-ramp {the mean of a ramp is its midpoint} -body {
+    near [measure::average {0 1 2 3 4} {0 1 2 3 4} 0.5 3.5] 2.0 1e-12
+} -result 1
+
+test average-window {only the window counts} -body {
+    near [measure::average {0 1 2 3 4} {0 0 2 2 8} 1 3] 1.5 1e-12
+} -result 1
+
+test peak-both-signs {the larger deviation wins whichever sign comes first} -body {
+    list [near [measure::peak_deviation {0 1 2 3 4} {1.0 1.003 0.996 1.0 1.0} 1.0 0.5 3.5] 0.004 1e-12] \
+        [near [measure::peak_deviation {0 1 2 3 4} {1.0 0.997 1.004 1.0 1.0} 1.0 0.5 3.5] 0.004 1e-12]
+} -result {1 1}
+
+test peak-window {a spike outside the window is ignored} -body {
+    near [measure::peak_deviation {0 1 2 3 4} {5.0 1.002 1.0 1.0 9.0} 1.0 1 3] 0.002 1e-12
+} -result 1
+
+# codes
+
+test code-order {the first bit is the most significant} -body {
+    list [measure::code {1.8 0 0 0} 0.9] [measure::code {0 0 0 1.8} 0.9] [measure::code {1.8 1.8 0 1.8} 0.9]
+} -result {8 1 13}
+
+test ideal-code {floor and clamp} -body {
+    list [measure::ideal_code 0.91875 0.9 1.5 16] [measure::ideal_code 1.21 0.9 1.5 16] \
+        [measure::ideal_code 0.5 0.9 1.5 16] [measure::ideal_code 1.6 0.9 1.5 16]
+} -result {0 8 0 15}
+
+test missing-codes {each absent code counts once} -body {
+    list [measure::missing_codes {0 1 2 3 3 3} 4] [measure::missing_codes {0 2 2} 4]
+} -result {0 2}
+
+# linearity
+
+proc ramp_codes {edges count} {
+    # a ramp from 0.88 V to 1.52 V quantised at the given transition levels
+    set inputs {}
+    set codes {}
+    for {set i 0} {$i < $count} {incr i} {
+        set vin [expr {0.88 + 0.64 * $i / ($count - 1.0)}]
+        set code 0
+        foreach edge $edges {
+            incr code [expr {$vin >= $edge}]
+        }
+        lappend inputs $vin
+        lappend codes $code
+    }
+    list $inputs $codes
+}
+
+proc ideal_edges {} {
+    set edges {}
+    for {set k 1} {$k < 16} {incr k} {
+        lappend edges [expr {0.9 + $k * 0.0375}]
+    }
+    return $edges
+}
+
+test linearity-ideal {an ideal quantiser reads within the ramp's grid} -body {
+    lassign [ramp_codes [ideal_edges] 273] inputs codes
+    set result [measure::linearity [measure::transitions $inputs $codes 16] 0.9 1.5]
+    list [expr {[dict get $result dnl] <= 0.07}] [expr {[dict get $result inl] <= 0.07}]
+} -result {1 1}
+
+test linearity-one-edge {one transition 0.25 LSB high} -body {
+    set edges [lreplace [ideal_edges] 7 7 [expr {0.9 + 8.25 * 0.0375}]]
+    lassign [ramp_codes $edges 1093] inputs codes
+    set result [measure::linearity [measure::transitions $inputs $codes 16] 0.9 1.5]
+    list [near [dict get $result dnl] 0.25 0.02] [near [dict get $result inl] 0.25 0.02]
+} -result {1 1}
+
+test linearity-shift {a common shift is INL, not DNL} -body {
+    set edges {}
+    foreach edge [ideal_edges] {
+        lappend edges [expr {$edge - 0.3 * 0.0375}]
+    }
+    lassign [ramp_codes $edges 1093] inputs codes
+    set result [measure::linearity [measure::transitions $inputs $codes 16] 0.9 1.5]
+    list [near [dict get $result dnl] 0.0 0.02] [near [dict get $result inl] 0.3 0.02]
+} -result {1 1}
+
+test linearity-missing-code {a missing code has a DNL of one} -body {
+    set edges [lreplace [ideal_edges] 5 5 [lindex [ideal_edges] 6]]
+    lassign [ramp_codes $edges 1093] inputs codes
+    near [dict get [measure::linearity [measure::transitions $inputs $codes 16] 0.9 1.5] dnl] 1.0 0.02
+} -result 1
+
+test transitions-short-ramp {a ramp that misses the top code fails} -body {
+    lassign [ramp_codes [ideal_edges] 273] inputs codes
+    measure::transitions [lrange $inputs 0 200] [lrange $codes 0 200] 16
+} -returnCodes error -match glob -result {*must start in code 0 and end in code 15}
+
+test transitions-bent-ramp {a ramp that flattens fails} -body {
+    lassign [ramp_codes [ideal_edges] 273] inputs codes
+    lappend inputs [lindex $inputs end]
+    lappend codes 15
+    measure::transitions $inputs $codes 16
+} -returnCodes error -match glob -result {*not linear*}
+
+# threshold search
+
+proc search {threshold steps} {
+    set low -0.05
+    set high 0.05
+    set record {}
+    for {set i 0} {$i < $steps} {incr i} {
+        set input [expr {0.5 * ($low + $high)}]
+        set decision [expr {$input > $threshold}]
+        lappend record [list $input $decision]
+        if {$decision} {
+            set high $input
+        } else {
+            set low $input
+        }
+    }
+    lappend record [list -0.05 0] [list 0.05 1]
+}
+
+test threshold-known {positive and negative thresholds to 0.1 mV} -body {
+    list [near [measure::threshold [search 0.0123 11] 1e-4] 0.0123 5e-5] \
+        [near [measure::threshold [search -0.0071 11] 1e-4] -0.0071 5e-5]
+} -result {1 1}
+
+test threshold-too-wide {a search that stops early fails} -body {
+    measure::threshold [search 0.0123 6] 1e-4
+} -returnCodes error -match glob -result {*wide, more than*}
+
+test threshold-contradiction {decisions that contradict fail} -body {
+    measure::threshold {{0.01 1} {0.02 0}} 1e-4
+} -returnCodes error -match glob -result {*contradict*}
+
+test threshold-unbracketed {all decisions alike fail} -body {
+    measure::threshold {{0.01 1} {0.02 1}} 1e-4
+} -returnCodes error -match glob -result {*never bracketed*}
+
+# bench scripts on synthetic records
+
+proc run_script {name folder} {
+    set ::env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh [file join $::scripts $name.tcl] 2>@1} output]
+    list $status $output
+}
+
+proc write_record {path names rows} {
+    set channel [open $path w]
+    puts $channel [join $names " "]
+    foreach row $rows {
+        puts $channel [join $row " "]
+    }
+    close $channel
+}
+
+# a converter record: clock edges every 4 ns from 20 ns, each code out on
+# DOUT from 6.2 ns to 10.2 ns after its decision
+proc converter_rows {cycles code_of extra} {
+    set period 4e-9
+    set first 20e-9
+    set rows {}
+    set stop [expr {$first + ($cycles + 2) * $period}]
+    for {set i 0} {1} {incr i} {
+        set t [expr {$i * 25e-12}]
+        if {$t > $stop} {
+            break
+        }
+        set phase [expr {$t - $first - $period * floor(($t - $first) / $period)}]
+        set clock [expr {$t >= $first - 1e-15 && $phase < 2e-9 ? 1.8 : 0.0}]
+        if {$t >= $first && $phase < 25e-12} {
+            set clock 0.0
+        }
+        set decision [expr {int(floor(($t - $first - 6.2e-9) / $period))}]
+        set code [expr {$decision >= 0 && $decision < $cycles ? [{*}$code_of $decision] : 0}]
+        set row [list $t 1.8 $clock]
+        foreach bit {3 2 1 0} {
+            lappend row [expr {($code >> $bit) & 1 ? 1.8 : 0.0}]
+        }
+        lappend rows [concat $row [{*}$extra $t]]
+    }
+    return $rows
+}
+
+proc sine_code {decision} {
+    set vin [expr {1.2 + 0.3 * sin(2 * acos(-1) * 63.0 / 128.0 * ($decision - 8))}]
+    set code [measure::ideal_code $vin 0.9 1.5 16]
+    expr {$code == 5 ? 4 : $code}
+}
+
+proc sine_extra {t} {
+    # ladder: +3 mV and -4 mV in the window, a 10 mV spike while settling
+    set ladder 1.2
+    if {abs($t - 40e-9) < 1e-11} {set ladder 1.21}
+    if {abs($t - 100e-9) < 1e-11} {set ladder 1.203}
+    if {abs($t - 300e-9) < 1e-11} {set ladder 1.196}
+    # tap: 2 mV and -2.5 mV at decisions, 10 mV between them
+    set tap 1.19
+    if {abs($t - 100e-9) < 1e-10} {set tap 1.192}
+    if {abs($t - 200e-9) < 1e-10} {set tap 1.1875}
+    if {abs($t - 302e-9) < 1e-10} {set tap 1.2}
+    list $ladder $tap -1e-3 -0.5e-3 -1e-3
+}
+
+test sine-script {ripple, tap error, missing code and power of a known record} -body {
+    set folder [makeDirectory sine]
+    write_record [file join $folder sine.txt] \
+        {time v(vsup) v(xdut.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(xdut.l8) v(xdut.t8) i(vdda) i(vddd) i(vrefp)} \
+        [converter_rows 136 sine_code sine_extra]
+    run_script sine $folder
+} -match glob -result {0 {ladder_ripple_mv = 4
+tap_error_mv = 2.5
+missing_codes = 1
+power_mw = 4.5}}
+
+proc convert_code {decision} {
+    # decisions from 152 ns hold mid-code levels, code k at decisions 2k and 2k+1
+    set counted [expr {$decision - 33}]
+    if {$counted < 0} {
+        return 8
+    }
+    set code [expr {min($counted / 2, 15)}]
+    expr {$counted == 9 ? $code + 1 : $code}
+}
+
+proc convert_extra {t} {
+    set counted [expr {int(floor(($t - 150e-9) / 4e-9))}]
+    set vin [expr {$counted < 0 ? 1.2 : 0.9 + (min($counted / 2, 15) + 0.5) * 0.0375}]
+    set up [expr {$t < 1e-9 ? 0.0 : ($t < 2e-9 ? ($t - 1e-9) / 1e-9 : 1.0)}]
+    list $vin [expr {1.5 * $up}] [expr {0.9 * $up}]
+}
+
+test convert-script {one wrong code among 32} -body {
+    set folder [makeDirectory convert]
+    write_record [file join $folder convert.txt] \
+        {time v(vsup) v(xdut.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(vin_source) v(vrefp_source) v(vrefn_source)} \
+        [converter_rows 70 convert_code convert_extra]
+    run_script convert $folder
+} -result {0 {code_errors = 1}}
+
+test convert-script-missing {a run without its record fails} -body {
+    lindex [run_script convert [makeDirectory empty]] 0
+} -result 1
+
+proc ramp_input {t} {
+    expr {0.88 + 0.64 * ($t - 52e-9) / (272 * 4e-9)}
+}
+
+proc ramp_code {decision} {
+    # transition 8 sits 0.25 LSB high
+    set vin [ramp_input [expr {20e-9 + 4e-9 * $decision + 12.5e-12}]]
+    set edges [lreplace [ideal_edges] 7 7 [expr {0.9 + 8.25 * 0.0375}]]
+    set code 0
+    foreach edge $edges {
+        incr code [expr {$vin >= $edge}]
+    }
+    return $code
+}
+
+proc ramp_extra {t} {
+    list [ramp_input $t] 1.5 0.9
+}
+
+test ramp-script {DNL and INL of one high transition} -body {
+    set folder [makeDirectory ramp]
+    write_record [file join $folder ramp.txt] \
+        {time v(vsup) v(xdut.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(vin_source) v(vrefp_source) v(vrefn_source)} \
+        [converter_rows 281 ramp_code ramp_extra]
+    lassign [run_script ramp $folder] status output
+    list $status [lindex $output 0] [near [lindex $output 2] 0.25 0.07] [near [lindex $output 5] 0.25 0.07]
+} -result {0 dnl_lsb 1 1}
+
+test offset-script {the record of a search} -body {
+    set folder [makeDirectory offset]
+    set channel [open [file join $folder offset_search.txt] w]
+    foreach step [search -0.0042 11] {
+        puts $channel "step $step"
+    }
+    close $channel
+    lassign [run_script offset $folder] status output
+    list $status [near [lindex $output 2] -4.2 0.05]
+} -result {0 1}
+
+test offset-script-garbled {a garbled decision fails} -body {
+    set folder [makeDirectory garbled]
+    file copy -force [file join $cases search_garbled.txt] [file join $folder offset_search.txt]
+    lindex [run_script offset $folder] 0
+} -result 1
+
+set failed $tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
