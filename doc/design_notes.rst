@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first circuit was built, with its cause and the fix that was taken. Figures are from the schematic, at the corner named, with the bench named.
+Each entry is a failure met while the first circuit was built, with its cause and the fix that was taken. Every figure is from the schematic. A figure that names a bench comes from that sign-off bench at the corner named. The others come from scratch simulations of the block alone, at the corner named or else at tt, with the same models and ngspice settings. Those scratch decks are not kept in the project.
 
 Reference core
 --------------
@@ -34,7 +34,7 @@ Tail out of saturation at ss_cold
    4/1 tail units left no margin at 1.62 V and -40 C with the input at 0.9 V. The unit was widened to 8/1 (0.100 V margin from the kit's Vdsat in a scratch operating point).
 
 Preamp gain below 6
-   With a polysilicon load and a fixed 100 uA tail, the output common-mode floor (1.2 V at 1.62 V with high resistors) caps the load drop at 0.42 V. At ff_hot the low resistors leave 0.325 V, and the pair's gm/Id of about 17 at 125 C gives a gain near 5.4 at best. The common-mode row is met and the gain row is listed as unmet (``preamp`` at tt gives 5.82). The offset still meets its row, because the latch term is about 1.6 mV at this gain.
+   With a polysilicon load and a fixed 100 uA tail, the output common-mode floor (1.2 V at 1.62 V with high resistors) caps the load drop at 0.42 V. At ff_hot the low resistors leave 0.325 V, and the pair's gm/Id of about 17 at 125 C gives a gain near 5.4 at best. The common-mode row is met and the gain row is listed as unmet: ``preamp`` gives 5.82 at tt and 4.44 at ff_hot, below the hand estimate, with the worst common mode 1.20 V at ss_hot. The offset still meets its row, because the latch term is about 1.6 mV at this gain.
 
 Bias pin headroom
    The stacked cascode leaves the IBIAS pin at 1.48 V at ss_cold (1.37 V at tt), so a real current source feeding it has about 0.14 V at 1.62 V. The bench's source and its 1 Mohm do not show this.
@@ -56,3 +56,9 @@ Simulation
 
 Converter benches too slow
    The first ``convert`` run at tt with reltol=1e-4 and the default sparse solver took more than 11 minutes for 292 ns before it was stopped. With the default reltol and KLU, 24 ns of the same deck took 24 s against 59 s, and the whole ``convert`` ran in 4.5 minutes.
+
+Timestep too small at the slow corners
+   With KLU and the trapezoidal method, ``sine`` and ``ramp`` at ss_cold stopped at 272 ns, and ``ramp`` at ss_hot at 364 ns, with "Timestep too small" on a rising clock edge. The step had shrunk to the resolution of the time itself at a breakpoint of the clock source. The same deck at ss_cold ran through with the gear method and with a 50 ps print step, so the benches now run with ``method=gear``, which does not depend on the step history at a breakpoint.
+
+Accuracy of the default tolerance
+   ``sine`` at tt with reltol=1e-4 gave 0.426 mV of ladder ripple and 2.15 mV of tap error, against 0.424 mV and 2.12 mV at the default reltol (both with KLU and the trapezoidal method). The benches keep the default tolerance.
