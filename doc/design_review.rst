@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case by hand calculation. The table keeps the failing case, its severity, the fix taken into the plan (or the reason for none) and the bench, row or test that covers it. Where the covering part is not built yet, it is named and listed in ``signoff/pending``.
+The plan went through three reviews before design work and a second review later, each made from the specification and the plan alone, by hand calculation and with no simulation. Rows 1 to 9 are the first reviews' findings and row 10 is the second review's. The table keeps the failing case, its severity, the fix taken into the plan or the design (or the reason for none) and the bench, row or test that covers it. Where the covering part is not built yet, it is named and listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -61,4 +61,4 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Every bench started with the taps settled by the operating point, so a gate that does not conduct (PMOS gates tied to VDDA, or a gate far too resistive at ss_cold) passed every row. The 1.5 pF tap capacitor holds a pre-settled tap through a 128 ns run.
      - serious
      - ``convert`` starts with both references at 0 V, steps them up, and counts codes from 150 ns after the step, at every corner. Ron is limited to 20 kohm at every corner by a project row, not only reported.
-     - ``convert`` (``convert_tt``, ``convert``); the three gate Ron rows; the gate-tie fault
+     - ``convert`` (``convert_tt``, ``convert``); the three gate Ron rows; the gate-tie fault, which ``convert`` catches with 30 wrong codes at tt (schematic, fault run of ``signoff run signoff/littap.toml``). The old bench with pre-settled taps was not simulated with the fault.
