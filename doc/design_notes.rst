@@ -58,7 +58,7 @@ Converter benches too slow
    The first ``convert`` run at tt with reltol=1e-4 and the default sparse solver took more than 11 minutes for 292 ns before it was stopped. With the default reltol and KLU, 24 ns of the same deck took 24 s against 59 s, and the whole ``convert`` ran in 4.5 minutes.
 
 Timestep too small at the slow corners
-   With KLU and the trapezoidal method, ``sine`` and ``ramp`` at ss_cold stopped at 272 ns, and ``ramp`` at ss_hot at 364 ns, with "Timestep too small" on a rising clock edge. The step had shrunk to the resolution of the time itself at a breakpoint of the clock source. The same deck at ss_cold ran through with the gear method and with a 50 ps print step, so the benches now run with ``method=gear``, which does not depend on the step history at a breakpoint.
+   With KLU and the trapezoidal method, ``sine`` and ``ramp`` at ss_cold stopped at 272 ns, and ``ramp`` at ss_hot at 364 ns, with "Timestep too small" on a rising clock edge, where the clock source puts a breakpoint. A scratch run of the same deck at ss_cold with the gear method (and a 50 ps print step) ran through. The benches now run with ``method=gear`` at their 40 ps print step, and ``sine`` and ``ramp`` complete at all five corners in the full sign-off run.
 
 Accuracy of the default tolerance
    ``sine`` at tt with reltol=1e-4 gave 0.426 mV of ladder ripple and 2.15 mV of tap error, against 0.424 mV and 2.12 mV at the default reltol (both with KLU and the trapezoidal method). The benches keep the default tolerance.
