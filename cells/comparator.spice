@@ -2,9 +2,9 @@
 .include strongarm.spice
 .include srlatch.spice
 
-.subckt comparator VIN VREF CLK Q VBN VDDA VDDD VSS
+.subckt comparator VIN VREF CLK Q VBN VDDA VDDD VSSA VSS
 
-xpre VIN VREF OUTP OUTN VBN VDDA VSS preamp
+xpre VIN VREF OUTP OUTN VBN VDDA VSSA preamp
 xlatch OUTP OUTN CLK SETB RSTB VDDD VSS strongarm
 xsr SETB RSTB Q QB VDDD VSS srlatch
 
@@ -12,7 +12,7 @@ xsr SETB RSTB Q QB VDDD VSS srlatch
 xdummy QB VSS VSS VDDD VDDD DUMMY sky130_fd_sc_hd__buf_1
 
 * estimated wire
-cw_outp OUTP VSS 3f
-cw_outn OUTN VSS 3f
+cw_outp OUTP VSSA 3f
+cw_outn OUTN VSSA 3f
 
 .ends comparator

@@ -4,9 +4,10 @@ littap gates: transmission-gate on-resistance and comparator-side tap impedance
 .include ../cells/preamp.spice
 .include ../cells/bias.spice
 
-* supply
+* supply and ground
 vsupply supply 0 {vdd}
 rsupply supply vdda 0.5
+rssa vssa 0 0.5
 
 * reference network
 vrefp refp_source 0 1.5
@@ -21,29 +22,29 @@ vin vin_source 0 1.2
 rin vin_source vin 50
 ibias vdda ibias 20u
 rbias vdda ibias 1meg
-xbias ibias vbn vdda 0 bias
+xbias ibias vbn vdda vssa bias
 
 * core
-xcore vrefp vrefn vdda 0
+xcore vrefp vrefn vdda vssa
 + l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 refcore
 
 * preamp loads
-xpre1 vin t1 outp1 outn1 vbn vdda 0 preamp
-xpre2 vin t2 outp2 outn2 vbn vdda 0 preamp
-xpre3 vin t3 outp3 outn3 vbn vdda 0 preamp
-xpre4 vin t4 outp4 outn4 vbn vdda 0 preamp
-xpre5 vin t5 outp5 outn5 vbn vdda 0 preamp
-xpre6 vin t6 outp6 outn6 vbn vdda 0 preamp
-xpre7 vin t7 outp7 outn7 vbn vdda 0 preamp
-xpre8 vin t8 outp8 outn8 vbn vdda 0 preamp
-xpre9 vin t9 outp9 outn9 vbn vdda 0 preamp
-xpre10 vin t10 outp10 outn10 vbn vdda 0 preamp
-xpre11 vin t11 outp11 outn11 vbn vdda 0 preamp
-xpre12 vin t12 outp12 outn12 vbn vdda 0 preamp
-xpre13 vin t13 outp13 outn13 vbn vdda 0 preamp
-xpre14 vin t14 outp14 outn14 vbn vdda 0 preamp
-xpre15 vin t15 outp15 outn15 vbn vdda 0 preamp
+xpre1 vin t1 outp1 outn1 vbn vdda vssa preamp
+xpre2 vin t2 outp2 outn2 vbn vdda vssa preamp
+xpre3 vin t3 outp3 outn3 vbn vdda vssa preamp
+xpre4 vin t4 outp4 outn4 vbn vdda vssa preamp
+xpre5 vin t5 outp5 outn5 vbn vdda vssa preamp
+xpre6 vin t6 outp6 outn6 vbn vdda vssa preamp
+xpre7 vin t7 outp7 outn7 vbn vdda vssa preamp
+xpre8 vin t8 outp8 outn8 vbn vdda vssa preamp
+xpre9 vin t9 outp9 outn9 vbn vdda vssa preamp
+xpre10 vin t10 outp10 outn10 vbn vdda vssa preamp
+xpre11 vin t11 outp11 outn11 vbn vdda vssa preamp
+xpre12 vin t12 outp12 outn12 vbn vdda vssa preamp
+xpre13 vin t13 outp13 outn13 vbn vdda vssa preamp
+xpre14 vin t14 outp14 outn14 vbn vdda vssa preamp
+xpre15 vin t15 outp15 outn15 vbn vdda vssa preamp
 
 * test currents into the comparator-side taps
 iprobe1 0 t1 0

@@ -5,6 +5,10 @@ vddd vddd_source 0 {vdd}
 rddd vddd_source VDDD 0.5
 vsup vsup 0 {vdd}
 
+* grounds through their routes
+rssa VSSA 0 0.5
+rss VSS 0 0.5
+
 * bias current, drawn from the analog supply
 ibias vdda_source IBIAS 20u
 ribias vdda_source IBIAS 1meg
@@ -19,12 +23,13 @@ rrefn vrefn_source refn_route 2
 lrefn refn_route VREFN 1n
 
 * clock and reset through kit buffers
+* RST_N is released midway between two falling edges, clear of the encoder's recovery window.
 vclk clk_source 0 pulse(0 {vdd} {clock_start} 100p 100p 1.9n 4n)
 xclk clk_source 0 0 vsup vsup CLK sky130_fd_sc_hd__clkbuf_4
-vrst rst_source 0 pwl(0 0 10n 0 10.1n {vdd})
+vrst rst_source 0 pwl(0 0 {clock_start + 4n} 0 {clock_start + 4.1n} {vdd})
 xrst rst_source 0 0 vsup vsup RST_N sky130_fd_sc_hd__buf_2
 
-xdut VIN VREFP VREFN IBIAS CLK RST_N DOUT3 DOUT2 DOUT1 DOUT0 VDDA VDDD 0 littap
+xdut VIN VREFP VREFN IBIAS CLK RST_N DOUT3 DOUT2 DOUT1 DOUT0 VDDA VDDD VSSA VSS littap
 
 * output loads
 xload3 CLK DOUT3 0 0 vsup vsup capture3 sky130_fd_sc_hd__dfxtp_1

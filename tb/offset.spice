@@ -3,17 +3,19 @@ littap offset: threshold of one comparator at 1.2 V by successive approximation
 .include ../cells/bias.spice
 .include ../cells/comparator.spice
 
-* supplies through their routes
+* supplies and grounds through their routes
 vdda vdda_source 0 {vdd}
 rdda vdda_source VDDA 0.5
 vddd vddd_source 0 {vdd}
 rddd vddd_source VDDD 0.5
+rssa VSSA 0 0.5
+rss VSS 0 0.5
 vsup vsup 0 {vdd}
 
 * bias current
 ibias vdda_source IBIAS 20u
 ribias vdda_source IBIAS 1meg
-xbias IBIAS VBN VDDA 0 bias
+xbias IBIAS VBN VDDA VSSA bias
 
 * input from 50 ohm, reference from a buffer
 vin vin_source 0 dc 1.2
@@ -25,7 +27,7 @@ rref vref_source VREF 2
 vclk clk_source 0 pulse(0 {vdd} 0.9n 100p 100p 1.9n 4n)
 xclk clk_source 0 0 vsup vsup CLK sky130_fd_sc_hd__clkbuf_4
 
-xcmp VIN VREF CLK Q VBN VDDA VDDD 0 comparator
+xcmp VIN VREF CLK Q VBN VDDA VDDD VSSA VSS comparator
 xload CLK Q vsup 0 0 vsup vsup capture sky130_fd_sc_hd__dfrtn_1
 
 .control

@@ -3,16 +3,18 @@ littap preamp: gain, bandwidth into the latch, output common mode and tail margi
 .include ../cells/bias.spice
 .include ../cells/comparator.spice
 
-* supplies through their routes
+* supplies and grounds through their routes
 vdda vdda_source 0 {vdd}
 rdda vdda_source VDDA 0.5
 vddd vddd_source 0 {vdd}
 rddd vddd_source VDDD 0.5
+rssa VSSA 0 0.5
+rss VSS 0 0.5
 
 * bias current
 ibias vdda_source IBIAS 20u
 ribias vdda_source IBIAS 1meg
-xbias IBIAS VBN VDDA 0 bias
+xbias IBIAS VBN VDDA VSSA bias
 
 * input from 50 ohm, reference from a buffer
 vin vin_source 0 dc 1.2 ac 1
@@ -24,7 +26,7 @@ rref vref_source VREF 2
 vclk clk_source 0 0
 xclk clk_source 0 0 VDDD VDDD CLK sky130_fd_sc_hd__clkbuf_4
 
-xcmp VIN VREF CLK Q VBN VDDA VDDD 0 comparator
+xcmp VIN VREF CLK Q VBN VDDA VDDD VSSA VSS comparator
 xload CLK Q VDDD 0 0 VDDD VDDD capture sky130_fd_sc_hd__dfrtn_1
 
 * threshold replica, one tail unit at a low current density
