@@ -3,7 +3,7 @@ export PDK_ROOT
 
 ENCODER_DIR := build/encoder
 
-.PHONY: encoder lock clean test sine signoff
+.PHONY: encoder lock clean test sine signoff crossings mismatch-ramp
 .DELETE_ON_ERROR:
 
 encoder: $(ENCODER_DIR)/encoder.spice
@@ -29,6 +29,20 @@ sine: encoder
 # every configuration; SIGNOFF OPEN passes, SIGNOFF FAIL stops the build
 signoff: encoder
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# outside CI: block benches and convert at the crossings of the corner ranges
+CROSSINGS := ff_hot_1v62,ss_cold_1v98,ff_cold_rchigh,ss_hot_rclow
+
+crossings: encoder
+	mkdir -p build
+	signoff sim sweeps/crossings.toml gates preamp offset convert --corner $(CROSSINGS) --samples 0 \
+		--out build/crossings 2>&1 | tee build/crossings.log
+
+# outside CI: the ramp over 10 mismatch samples beside the offset bench's 30
+mismatch-ramp: encoder
+	mkdir -p build
+	signoff sim sweeps/mismatch.toml ramp offset --corner tt --out build/mismatch 2>&1 | tee build/mismatch.log
+	tclsh scripts/mismatch_record.tcl build/mismatch 10 doc/mismatch_ramp.rst
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

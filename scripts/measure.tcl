@@ -215,6 +215,64 @@ proc measure::linearity {found vrefn vrefp} {
     return [dict create dnl $dnl inl $inl]
 }
 
+# mean and sample standard deviation
+proc measure::spread {values} {
+    if {[llength $values] < 2} {
+        error "a spread needs two values or more, not [llength $values]"
+    }
+    set sum 0.0
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / [llength $values]}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [dict create mean $mean sigma [expr {sqrt($squares / ([llength $values] - 1))}]]
+}
+
+# transition levels of one ramp, for records across mismatch samples
+proc measure::write_transitions {path found vrefn vrefp} {
+    set channel [open $path w]
+    puts $channel "vrefn $vrefn"
+    puts $channel "vrefp $vrefp"
+    set index 1
+    foreach level $found {
+        puts $channel "transition $index $level"
+        incr index
+    }
+    close $channel
+}
+
+proc measure::read_transitions {path levels} {
+    if {![file readable $path]} {
+        error "no transition file $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set expected [list vrefn vrefp]
+    for {set index 1} {$index < $levels} {incr index} {
+        lappend expected "transition $index"
+    }
+    if {[llength $lines] != [llength $expected]} {
+        error "$path: [llength $lines] lines where [llength $expected] are expected"
+    }
+    set found {}
+    foreach line $lines name $expected {
+        set value [lindex $line end]
+        if {[lrange $line 0 end-1] ne $name || ![string is double -strict $value]} {
+            error "$path: '$line' where '$name' and a number are expected"
+        }
+        lappend found $value
+    }
+    return [dict create vrefn [lindex $found 0] vrefp [lindex $found 1] found [lrange $found 2 end]]
+}
+
 # successive-approximation record: each step is an input and the decision
 proc measure::threshold {steps resolution} {
     set low -Inf

@@ -357,6 +357,90 @@ test offset-script-garbled {a garbled decision fails} -body {
     lindex [run_script offset $folder] 0
 } -result 1
 
+# spread across mismatch samples
+
+test spread-known {mean and sample sigma of 1 to 5} -body {
+    set spread [measure::spread {1 2 3 4 5}]
+    list [near [dict get $spread mean] 3 1e-12] [near [dict get $spread sigma] 1.5811388 1e-6]
+} -result {1 1}
+
+test spread-scales {twice the values give twice the sigma} -body {
+    near [dict get [measure::spread {2 4 6 8 10}] sigma] 3.1622777 1e-6
+} -result 1
+
+test spread-order {the order of the values does not matter} -body {
+    expr {[dict get [measure::spread {5 1 4 2 3}] sigma] == [dict get [measure::spread {3 2 4 1 5}] sigma]}
+} -result 1
+
+test spread-one {one value has no spread} -body {
+    measure::spread {1.0}
+} -returnCodes error -match glob -result {*two values or more*}
+
+test spread-garbled {a garbled value fails} -body {
+    measure::spread {1.0 x2 3.0}
+} -returnCodes error -match glob -result {*not a number}
+
+test transitions-round-trip {levels written by a ramp read back} -body {
+    set path [makeFile {} levels.txt]
+    measure::write_transitions $path {0.9375 0.975 1.0125} 0.9 1.05
+    set record [measure::read_transitions $path 4]
+    list [dict get $record vrefn] [dict get $record vrefp] [dict get $record found]
+} -result {0.9 1.05 {0.9375 0.975 1.0125}}
+
+test transitions-short {a file with a level missing fails} -body {
+    set path [makeFile {} levels.txt]
+    measure::write_transitions $path {0.9375 0.975} 0.9 1.05
+    measure::read_transitions $path 4
+} -returnCodes error -match glob -result {*lines where 5 are expected}
+
+test transitions-garbled {a garbled level fails} -body {
+    measure::read_transitions [file join $cases transitions_garbled.txt] 4
+} -returnCodes error -match glob -result {*where 'transition 2' and a number are expected}
+
+test transitions-missing {a missing file fails} -body {
+    measure::read_transitions [file join $cases no_such_file.txt] 4
+} -returnCodes error -match glob -result {no transition file*}
+
+proc mismatch_run {folder shifts} {
+    set sample 1
+    foreach shift $shifts {
+        set path [file join $folder spec ramp tt_sample_$sample]
+        file mkdir $path
+        set found {}
+        for {set index 1} {$index < 16} {incr index} {
+            lappend found [expr {0.9 + $index * 0.0375 + ($index % 2 ? $shift : -$shift)}]
+        }
+        measure::write_transitions [file join $path transitions.txt] $found 0.9 1.5
+        incr sample
+    }
+    for {set sample 1} {$sample <= 30} {incr sample} {
+        set path [file join $folder spec offset tt_sample_$sample]
+        file mkdir $path
+        set channel [open [file join $path post.log] w]
+        puts $channel "offset_mv = [expr {$sample % 2 ? 4.0 : -4.0}]"
+        close $channel
+    }
+}
+
+test mismatch-record {levels alternating 3 mV about ideal, offsets alternating 4 mV} -body {
+    set folder [makeDirectory mismatch]
+    mismatch_run $folder {0.003 0.003}
+    set output [file join $folder record.rst]
+    exec tclsh [file join $scripts mismatch_record.tcl] $folder 2 $output
+    set channel [open $output]
+    set text [read $channel]
+    close $channel
+    list [regexp {30 transition levels the error has a mean of 0.20 mV and a sigma of 3.04 mV} $text] \
+        [regexp {sigma of 4.07 mV over its 30 samples} $text] [regexp {0\.160} $text]
+} -result {1 1 1}
+
+test mismatch-record-missing {a sample folder missing fails} -body {
+    set folder [makeDirectory mismatch_short]
+    mismatch_run $folder {0.003}
+    catch {exec tclsh [file join $scripts mismatch_record.tcl] $folder 2 [file join $folder record.rst]} message
+    set message
+} -match glob -result {*no run folder*tt_sample_2*}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
