@@ -36,12 +36,13 @@ CROSSINGS := ff_hot_1v62,ss_cold_1v98,ff_cold_rchigh,ss_hot_rclow
 crossings: encoder
 	mkdir -p build
 	signoff sim sweeps/crossings.toml gates preamp offset convert --corner $(CROSSINGS) --samples 0 \
-		--out build/crossings 2>&1 | tee build/crossings.log
+		--out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 # outside CI: the ramp over 10 mismatch samples beside the offset bench's 30
 mismatch-ramp: encoder
 	mkdir -p build
-	signoff sim sweeps/mismatch.toml ramp offset --corner tt --out build/mismatch 2>&1 | tee build/mismatch.log
+	signoff sim sweeps/mismatch.toml ramp offset --corner tt --out build/mismatch > build/mismatch.log 2>&1; \
+		status=$$?; cat build/mismatch.log; exit $$status
 	tclsh scripts/mismatch_record.tcl build/mismatch 10 doc/mismatch_ramp.rst
 
 lock:
