@@ -46,7 +46,8 @@ The SNDR, the model's agreement with the transistors, the encoder's logic bench 
 |---|---|---|---|
 | VDDA | supply | 1.62 to 1.98 V | preamps, bias, transmission-gate NMOS gates |
 | VDDD | supply | 1.62 to 1.98 V | latches, clock driver, encoder |
-| VSS | ground | 0 V | the one substrate ground |
+| VSSA | ground | 0 V | quiet ground of refcore (tap capacitors, gate ties, ladder body), the preamps and bias |
+| VSS | ground | 0 V | latches, SR latches, clock driver and encoder |
 | VIN | analog in | 0.9 to 1.5 V | 15 preamp inputs |
 | VREFP, VREFN | analog in | 1.5 V, 0.9 V | ladder ends, about 1 mA |
 | IBIAS | analog in | 20 uA into the pin | sets 100 uA in each preamp tail |
