@@ -2,8 +2,10 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 ENCODER_DIR := build/encoder
+LAYOUT_DIR := build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: encoder lock clean test sine signoff
+.PHONY: encoder layout picture lock clean test sine signoff
 .DELETE_ON_ERROR:
 
 encoder: $(ENCODER_DIR)/encoder.spice
@@ -18,6 +20,23 @@ $(ENCODER_DIR)/encoder.v: rtl/encoder.sv scripts/synth.tcl
 $(ENCODER_DIR)/encoder.spice: $(ENCODER_DIR)/encoder.v scripts/cdl.tcl
 	BUILD_DIR=$(ENCODER_DIR) openroad -no_init -no_splash -exit -log $(ENCODER_DIR)/cdl.log scripts/cdl.tcl
 
+layout: $(LAYOUT_DIR)/refcore.mag
+
+# reference core
+# magic exits 0 on a script error, so the outputs are removed first and checked after.
+$(LAYOUT_DIR)/refcore.mag: layout/refcore.tcl
+	mkdir -p $(LAYOUT_DIR)
+	rm -f $(LAYOUT_DIR)/refcore.mag $(LAYOUT_DIR)/refcore.gds
+	BUILD_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/refcore.tcl < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1
+	test -s $(LAYOUT_DIR)/refcore.mag && test -s $(LAYOUT_DIR)/refcore.gds
+
+$(LAYOUT_DIR)/refcore.gds: $(LAYOUT_DIR)/refcore.mag
+
+picture: doc/refcore.png
+
+doc/refcore.png: $(LAYOUT_DIR)/refcore.gds scripts/render.py
+	klayout -zz -r scripts/render.py -rd gds=$< -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=$@ -rd width=1600 -rd height=130
+
 CONFIGS := $(filter-out signoff/corners.toml %.limits.toml,$(wildcard signoff/*.toml))
 
 test:
@@ -27,11 +46,11 @@ sine: encoder
 	signoff sim signoff/littap.toml sine --corner tt
 
 # every configuration; SIGNOFF OPEN passes, SIGNOFF FAIL stops the build
-signoff: encoder
+signoff: encoder layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 clean:
-	rm -rf $(ENCODER_DIR)
+	rm -rf $(ENCODER_DIR) $(LAYOUT_DIR)

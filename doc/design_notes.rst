@@ -62,3 +62,133 @@ Timestep too small at the slow corners
 
 Accuracy of the default tolerance
    ``sine`` at tt with reltol=1e-4 gave 0.426 mV of ladder ripple and 2.15 mV of tap error, against 0.424 mV and 2.12 mV at the default reltol (both with KLU and the trapezoidal method). The benches keep the default tolerance.
+
+Layout
+------
+
+The reference core is drawn by ``layout/refcore.tcl`` from the PDK's Magic device generators. ``make layout`` runs it in Magic in batch and writes ``build/layout/refcore.mag`` and a GDS copy. The core is 412 um wide and 26 um high (10,712 um2), and ``doc/refcore.png`` shows it. Figures in this section are from the extracted layout unless they are marked as schematic.
+
+The ladder is one row of 66 res_high_po_5p73 units at a pitch of 6.21 um, drawn by a single generator call. Every unit, the two end dummies included, therefore has the same heads, contacts and orientation. Each segment is four adjacent units. Odd taps join two segments at the top heads and even taps at the bottom heads. The current changes direction from one segment to the next, and no unit is turned. The taps are 24.84 um apart. The gates and tap capacitors are placed at this pitch, and the comparator row above the core must keep it too. Each dummy is shorted by a metal1 strip to its own end of the ladder.
+
+Above each tap, the gate's PMOS (in its own n-well, with the generator's n-tap ring) and NMOS are placed side by side, and the tap capacitor above them is one four-finger nfet_01v8_lvt of 12/5 fingers in its own p-tap ring. The ladder-side wire rises in metal2 from its strap to a short metal1 bar that joins the ladder-side terminals of both devices and ties the PMOS well ring. The comparator-side terminals are joined in metal2 above the devices, and the tap leaves on one metal2 wire per tap through the middle of its capacitor to the top edge. VSSA runs in metal1 along the ladder ring and along the capacitor rings, and 16 metal2 straps join the two. VDDA runs in metal1 between the gates and the capacitors.
+
+Every substrate tie (the ladder's guard ring and the capacitor rings) is on VSSA. The whole core is covered by 81/53 and extracted with capacitance only, so the core's substrate is the VSSA net in LVS. A scratch extraction of the core beside a substrate tap labelled VSS kept VSSA and VSS as two nets. Note that Magic returns the wiring's capacitance to the substrate (112 fF in all) to a substrate node that the sign-off ties to the simulation ground rather than to VSSA. Because both grounds reach the bench ground through 0.5 ohm, the difference is small.
+
+``signoff/littap.toml`` gives refcore its layout, so every converter bench simulates the extracted core with the schematic comparators as its load. Note that a change to ``cells/refcore.spice`` then no longer reaches those benches until the layout is drawn to match. A scratch copy with the gate-tie slip applied to the schematic gave the same Ron at tt in ``gates`` as the clean tree.
+
+Ports are labelled in the top cell. Positions are relative to the cell origin, which is at tap 8 on the ladder's centre line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Position
+   * - VREFN, VREFP
+     - metal2
+     - bottom edge, x = -189.41 um and 189.41 um
+   * - VSSA
+     - metal1
+     - rail from edge to edge, y = 3.2 to 3.7 um
+   * - VDDA
+     - metal1
+     - rail from edge to edge, y = 6.8 to 7.3 um
+   * - T1 to T15
+     - metal2
+     - top edge, x = 24.84 (k - 8) um
+   * - L1 to L15
+     - metal2
+     - inside the core for probing, x = 24.84 (k - 8) um
+
+Checks
+~~~~~~
+
+``signoff run signoff/refcore.toml`` gives no DRC error in the kit's KLayout deck (on one thread) or in Magic's full rules, and LVS matches 156 devices and 34 ports. The resistor units extract with l = 1.37 um against the schematic's 1.365 um, which is within the 1% that LVS allows. The planted slip ``tests/faults/missing_tap_contact.patch`` leaves out the via between L8 and the ladder-side bar of the tap-8 gate, and LVS reports that L8 lacks the gate's two ladder-side terminals and the PMOS well.
+
+The ``gates`` bench on the extracted core, from the same run, at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ron tap 1 (kohm)
+     - Ron tap 8 (kohm)
+     - Ron tap 15 (kohm)
+     - Tap-8 impedance at 123.05 MHz (ohm)
+   * - tt
+     - 7.97
+     - 6.15
+     - 4.58
+     - 676
+   * - ss_cold
+     - 12.36
+     - 6.78
+     - 4.77
+     - 673
+   * - ss_hot
+     - 10.89
+     - 7.79
+     - 5.91
+     - 684
+   * - ff_cold
+     - 5.32
+     - 4.54
+     - 3.58
+     - 668
+   * - ff_hot
+     - 6.54
+     - 5.53
+     - 4.64
+     - 680
+
+At tt, ``signoff sim signoff/littap.toml gates --corner tt`` gives the same Ron on the extracted core as with ``--schematic`` (7.97, 6.15 and 4.58 kohm). The capacitance at T8 rises from 1.882 pF on the schematic to 1.901 pF on the extracted core, and the tap-8 impedance falls from 683 ohm to 676 ohm.
+
+The converter's ``sine`` bench at tt was run once on each netlist, with ``signoff sim signoff/littap.toml sine --corner tt`` and the same command with ``--schematic``. Both runs keep the estimated 5 fF wire load on each T_k in ``cells/littap.spice``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Schematic
+     - Extracted core
+   * - Ladder-side ripple at tap 8 (mV)
+     - 0.510
+     - 0.522
+   * - Comparator-side error at tap 8 (mV)
+     - 2.061
+     - 2.040
+   * - Missing codes
+     - 0
+     - 0
+   * - Power (mW)
+     - 5.447
+     - 5.444
+
+Wiring capacitance
+~~~~~~~~~~~~~~~~~~
+
+``signoff extract signoff/refcore.toml refcore`` gives 609.5 fF of wiring capacitance in all. Each figure below is the sum of every extracted capacitor on that net, and the second column is the part to VSSA and the substrate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total (fF)
+     - To VSSA and substrate (fF)
+   * - T1 to T15, each
+     - 19.8
+     - 18.6
+   * - L1, L3 to L15 (odd taps), each
+     - 17.4 to 17.6
+     - 13.7
+   * - L2 to L14 (even taps), each
+     - 16.5
+     - 12.6
+   * - VDDA
+     - 83.9
+     - 67.9
+   * - VREFN, VREFP, each
+     - 10.3
+     - 8.5
+
+Most of the capacitance at each T_k belongs to the tap capacitor itself, between its poly fingers and its VSSA source and drain strips. A scratch Magic extraction of the capacitor cell alone gives 16.2 fF of it. The remaining 3.6 fF is the gate's comparator-side wiring and the 14.5 um of metal2 from the gate to the top edge of the core. The route from the top edge to the preamp lies outside the core and is not in the extraction.
