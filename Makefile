@@ -2,8 +2,10 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 ENCODER_DIR := build/encoder
+LAYOUT_DIR := build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: encoder lock clean test sine signoff crossings mismatch-ramp
+.PHONY: encoder layout picture lock clean test sine signoff crossings mismatch-ramp
 .DELETE_ON_ERROR:
 
 encoder: $(ENCODER_DIR)/encoder.spice
@@ -18,28 +20,45 @@ $(ENCODER_DIR)/encoder.v: rtl/encoder.sv scripts/synth.tcl
 $(ENCODER_DIR)/encoder.spice: $(ENCODER_DIR)/encoder.v scripts/cdl.tcl
 	BUILD_DIR=$(ENCODER_DIR) openroad -no_init -no_splash -exit -log $(ENCODER_DIR)/cdl.log scripts/cdl.tcl
 
+layout: $(LAYOUT_DIR)/refcore.mag
+
+# reference core
+# magic exits 0 on a script error, so the outputs are removed first and checked after.
+$(LAYOUT_DIR)/refcore.mag: layout/refcore.tcl
+	mkdir -p $(LAYOUT_DIR)
+	rm -f $(LAYOUT_DIR)/refcore.mag $(LAYOUT_DIR)/refcore.gds
+	BUILD_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/refcore.tcl < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1
+	test -s $(LAYOUT_DIR)/refcore.mag && test -s $(LAYOUT_DIR)/refcore.gds
+
+$(LAYOUT_DIR)/refcore.gds: $(LAYOUT_DIR)/refcore.mag
+
+picture: doc/refcore.png
+
+doc/refcore.png: $(LAYOUT_DIR)/refcore.gds scripts/render.py
+	klayout -zz -r scripts/render.py -rd gds=$< -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=$@ -rd width=1600 -rd height=130
+
 CONFIGS := $(filter-out signoff/corners.toml %.limits.toml,$(wildcard signoff/*.toml))
 
 test:
 	tclsh tests/measure.test
 
-sine: encoder
+sine: encoder layout
 	signoff sim signoff/littap.toml sine --corner tt
 
 # every configuration; SIGNOFF OPEN passes, SIGNOFF FAIL stops the build
-signoff: encoder
+signoff: encoder layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # outside CI: block benches and convert at the crossings of the corner ranges
 CROSSINGS := ff_hot_1v62,ss_cold_1v98,ff_cold_rchigh,ss_hot_rclow
 
-crossings: encoder
+crossings: encoder layout
 	mkdir -p build
 	signoff sim sweeps/crossings.toml gates preamp offset convert --corner $(CROSSINGS) --samples 0 \
 		--out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 # outside CI: the ramp over 10 mismatch samples beside the offset bench's 30
-mismatch-ramp: encoder
+mismatch-ramp: encoder layout
 	mkdir -p build
 	signoff sim sweeps/mismatch.toml ramp offset --corner tt --out build/mismatch > build/mismatch.log 2>&1; \
 		status=$$?; cat build/mismatch.log; exit $$status
@@ -49,4 +68,4 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 clean:
-	rm -rf $(ENCODER_DIR)
+	rm -rf $(ENCODER_DIR) $(LAYOUT_DIR)
