@@ -1,8 +1,14 @@
 .subckt bias IBIAS VBN VDDA VSSA
 
-* cascoded reference
-xm1 VBN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one tail unit at 20 uA, drain at the tail mid-range voltage
-xm2 IBIAS IBIAS VBN VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ wide lvt cascode, IBIAS sits at 1.48 V at ss_cold
+* reference and cascode
+xm1 DRAIN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one tail unit at 10 uA
+xm2 IBIAS IBIAS DRAIN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one input device at the pair's current density
+
+* level shift
+* The cascode gate sits one resistor drop above VBN, so the reference drain lands near the
+* tails' drain with the input at 1.2 V. xm3 sinks the shift current and takes half of IBIAS.
+xr1 IBIAS VBN VSSA sky130_fd_pr__res_high_po_0p35 l=48 $ 0.48 V at 10 uA
+xm3 VBN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=7.8 l=1 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ 2.5% under the reference, which centres the tail error band
 
 * bias decoupling
 xc1 VSSA VBN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.8 pF against tail kick

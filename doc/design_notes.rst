@@ -28,16 +28,36 @@ Hysteresis of 2 to 4 mV at the latch input
    A NAND input is loaded more just as that NAND starts to flip, which fed back into the regenerating latch nodes. Two inverters per side now sit between the latch nodes and SETB and RSTB. The cost is about 50 ps at ss_hot.
 
 Tail current 12 to 21% high
-   A self-cascode bias left its reference device at 0.22 V drain voltage, at the edge of saturation, so the tails carried 112 to 121 uA. The reference is now a diode at the tail's mid-range drain voltage with a low-threshold cascode above it, and the tails carry 95 to 101 uA over the input range.
+   A self-cascode bias left its reference device at 0.22 V drain voltage, at the edge of saturation, so the tails carried 112 to 121 uA. It was replaced by a diode-connected reference with a diode-connected lvt device stacked on it, which the next entry describes.
+
+Stacked diodes in place of a cascode
+   With the lvt device stacked as a second diode, the reference drain sat at its own gate voltage whatever the upper device did, so the mirror had no cascode. The stack also put the IBIAS pin at 1.48 V at ss_cold (1.37 V at tt), which leaves a real current source about 0.14 V at 1.62 V. The bench's source and its 1 Mohm do not show this.
+
+   The usual low-voltage cascode, with the reference gate taken from the cascode drain, does not fit here. Its cascode has only VBN less the reference drain voltage across it, and with the reference drain at the tails' mid-range voltage that is 0.04 V at ff_hot (VBN 0.66 V, tail drain 0.62 V with the input at 1.2 V).
+
+   The bias now takes the reference gate from a res_high_po level shift below the cascode gate. IBIAS enters the drain and gate of the cascode (xm2), which is one input-pair device at the pair's current density, so it drops the same gate-source voltage as the pair. xr1 carries part of IBIAS from the pin down to VBN, where xm3 sinks it. The reference drain then sits at VBN plus the resistor drop less the pair's gate-source voltage, which is the tail drain with the input near 1.2 V. In a scratch operating point it is within 0.04 V of the tail drain at tt, ss_cold and ss_hot, and 0.09 V and 0.13 V below it at ff_cold and ff_hot, where the low resistors shorten the shift. The tail current changes by about 1% for 0.1 V of drain voltage, so this is enough.
+
+   The level shift was chosen over a second branch (a follower or a replica stack from VDDA), because it needs no current beyond IBIAS and no bias of its own. Its cost is that IBIAS splits between the reference and xm3, so the reference carries 10 uA and the tail has ten 8/1 units. xm3 is 2.5% narrower than the reference, which centres the error band over the input range. The IBIAS pin sits at VBN plus the resistor drop, 1.17 V at tt and 1.25 V at ss_cold.
+
+   ``bias`` holds the 15 tails of a refcore-loaded row over VIN from 0.9 to 1.5 V. The row bias_tail_error takes each tail against five times the current that actually enters the pin. The bench's 1 Mohm adds 0.37 to 0.90 uA to the pin current, which the mirror passes on, so the absolute tail currents are also listed.
+
+   ===========  ==============  ================  ===================
+   Corner       tail error (%)  IBIAS below VDDA  tail current (uA)
+   ===========  ==============  ================  ===================
+   tt           3.14            0.63 V            100.9 to 106.4
+   ss_cold      3.42            0.37 V            98.7 to 105.3
+   ss_hot       3.55            0.40 V            100.8 to 105.7
+   ff_cold      3.25            0.85 V            100.9 to 107.0
+   ff_hot       3.05            0.90 V            103.2 to 107.7
+   ===========  ==============  ================  ===================
+
+   The figures are from ``signoff sim signoff/littap.toml bias --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` on the schematic. Because the higher tail current lowered the output common mode at ss_hot to 1.19 V in ``preamp``, the load resistors were shortened from 13.4 to 13.0 um (6.6 kohm), which gives 1.203 V.
 
 Tail out of saturation at ss_cold
    4/1 tail units left no margin at 1.62 V and -40 C with the input at 0.9 V. The unit was widened to 8/1 (0.100 V margin from the kit's Vdsat in a scratch operating point).
 
 Preamp gain below 6
    With a polysilicon load and a fixed 100 uA tail, the output common-mode floor (1.2 V at 1.62 V with high resistors) caps the load drop at 0.42 V. At ff_hot the low resistors leave 0.325 V, and the pair's gm/Id of about 17 at 125 C gives a gain near 5.4 at best. The common-mode row is met and the gain row is listed as unmet: ``preamp`` gives 5.82 at tt and 4.44 at ff_hot, below the hand estimate, with the worst common mode 1.20 V at ss_hot. The offset still meets its row, because the latch term is about 1.6 mV at this gain.
-
-Bias pin headroom
-   The stacked cascode leaves the IBIAS pin at 1.48 V at ss_cold (1.37 V at tt), so a real current source feeding it has about 0.14 V at 1.62 V. The bench's source and its 1 Mohm do not show this.
 
 Encoder
 -------
