@@ -56,6 +56,19 @@ Stacked diodes in place of a cascode
 Tail out of saturation at ss_cold
    4/1 tail units left no margin at 1.62 V and -40 C with the input at 0.9 V. The unit was widened to 8/1 (0.100 V margin from the kit's Vdsat in a scratch operating point).
 
+Two readings of the tail margin
+   ``preamp`` estimated the margin from a threshold replica (the tail drain less VBN plus the gate voltage of a lightly biased 8/1 unit) and gave 0.059 V at ss_cold, while the kit's vdsat gave about 0.10 V for the same circuit. The replica is gone. tail_margin_v is now the tail's drain-source voltage less the model's vdsat for the tail device, with the input and the reference at 0.9 V, and the row preamp_tail_margin holds it at 0.1 V or more. The ten-unit tail at 10 uA a unit gives the margins below (``signoff sim signoff/littap.toml preamp --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``, schematic).
+
+   ===========  ===========
+   Corner       margin (V)
+   ===========  ===========
+   tt           0.170
+   ss_cold      0.123
+   ss_hot       0.149
+   ff_cold      0.193
+   ff_hot       0.225
+   ===========  ===========
+
 Preamp gain below 6
    With a polysilicon load and a fixed 100 uA tail, the output common-mode floor (1.2 V at 1.62 V with high resistors) caps the load drop at 0.42 V. At ff_hot the low resistors leave 0.325 V, and the pair's gm/Id of about 17 at 125 C gives a gain near 5.4 at best. The common-mode row is met and the gain row is listed as unmet: ``preamp`` gives 5.82 at tt and 4.44 at ff_hot, below the hand estimate, with the worst common mode 1.20 V at ss_hot. The offset still meets its row, because the latch term is about 1.6 mV at this gain.
 

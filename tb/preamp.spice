@@ -29,20 +29,17 @@ xclk clk_source 0 0 VDDD VDDD CLK sky130_fd_sc_hd__clkbuf_4
 xcmp VIN VREF CLK Q VBN VDDA VDDD VSSA VSS comparator
 xload CLK Q VDDD 0 0 VDDD VDDD capture sky130_fd_sc_hd__dfrtn_1
 
-* threshold replica, one tail unit at a low current density
-ivth VDDA VTH 0.8u
-xvth VTH VTH 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
 .control
 set num_threads=1
-save v(VIN) v(VREF) v(xcmp.outp) v(xcmp.outn) v(xcmp.xpre.tail) v(VBN) v(VTH)
+save v(VIN) v(VREF) v(xcmp.outp) v(xcmp.outn) v(xcmp.xpre.tail) v(VSSA)
 
 * low end of the input range
+* The tail margin is its drain-source voltage less the model's own vdsat for that device.
 alter vin dc = 0.9
 alter vref dc = 0.9
 op
 let cm_low = (v(xcmp.outp) + v(xcmp.outn)) / 2
-let margin = v(xcmp.xpre.tail) - v(VBN) + v(VTH)
+let margin = v(xcmp.xpre.tail) - v(VSSA) - @m.xcmp.xpre.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 set cm_low = "$&cm_low"
 set margin = "$&margin"
 
