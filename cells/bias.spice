@@ -2,7 +2,7 @@
 
 * reference and cascode
 xm1 DRAIN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one tail unit at 10 uA
-xm2 IBIAS IBIAS DRAIN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one input device at the pair's current density
+xm2 IBIAS IBIAS DRAIN VSSA sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.3 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ one input device at the pair's current density
 
 * level shift
 * The cascode gate sits one resistor drop above VBN, so the reference drain lands near the

@@ -1,8 +1,8 @@
 .subckt preamp INP INN OUTP OUTN VBN VDDA VSSA
 
 * input pair
-xm1 OUTN INP TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 4 um2 at W/L 100, weak inversion for gm/Id of 16 to 24
-xm2 OUTP INN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 4 um2 at W/L 100, weak inversion for gm/Id of 16 to 24
+xm1 OUTN INP TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=28 l=0.3 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 $ 8.4 um2 at W/L 93, 0.3 um long for output resistance
+xm2 OUTP INN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=28 l=0.3 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 $ 8.4 um2 at W/L 93, 0.3 um long for output resistance
 
 * loads
 xr1 VDDA OUTN VSSA sky130_fd_pr__res_high_po_0p69 l=13.0 $ 6.6 kohm, output common mode 1.2 V at ss_hot
