@@ -70,7 +70,40 @@ Two readings of the tail margin
    ===========  ===========
 
 Preamp gain below 6
-   With a polysilicon load and a fixed 100 uA tail, the output common-mode floor (1.2 V at 1.62 V with high resistors) caps the load drop at 0.42 V. At ff_hot the low resistors leave 0.325 V, and the pair's gm/Id of about 17 at 125 C gives a gain near 5.4 at best. The common-mode row is met and the gain row is listed as unmet: ``preamp`` gives 5.82 at tt and 4.44 at ff_hot, below the hand estimate, with the worst common mode 1.20 V at ss_hot. The offset still meets its row, because the latch term is about 1.6 mV at this gain.
+   The load drop is capped by the output common-mode floor of 1.2 V, which binds at ss_hot (1.62 V, high resistors), so the drop there is about 0.42 V. With a fixed tail current, the drop at ff_hot is smaller by the resistor spread, about 0.32 V, because the res_high_po sheet resistance is 277 ohm at the low corner against 370 ohm at the high one. The gain is gm/Id times the drop times ro/(R + ro). For the first pair (20/0.2), a scratch operating point at ff_hot gives gm/Id of 16.4 and ro of 33 kohm against 6.3 kohm, which with the 0.32 V drop gives about 4.4, as ``preamp`` does. The row needs about 19 for gm/Id times the ro factor at 125 C, close to the weak-inversion limit of about 22. Three attempts were made, each run as ``signoff sim signoff/littap.toml preamp --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` on the schematic. Attempts 2 and 3 ran on a copy of the project with the change, which was not kept.
+
+   Attempt 1 (kept). The pair was widened and lengthened to 28/0.3 (8.4 um2), deeper in weak inversion and with a higher ro, and the bias cascode follows it at 5.6/0.3. The limit is the signal feedthrough into the tap, which grows with the pair. At 123.05 MHz a scratch AC run gives 29.5 uA/V into the reference input against 16.9 uA/V for the first pair, 1.74 times as much. A 32/0.3 pair reached only 4.97 at ff_hot for 2.0 times the feedthrough. With the 28/0.3 pair, ``signoff sim signoff/littap.toml sine --corner tt -j 1`` gives a tap-8 error of 3.68 mV and a ladder ripple of 0.78 mV, against 2.06 mV and 0.51 mV for the first pair in the same bench. ``sine`` was run at tt alone, so the other corners of the tap-error row are still to be run with this pair.
+
+   Attempt 2 (not kept). The unused power was spent on a 150 uA tail (fifteen units), with the pair at 42/0.3 to keep its current density and 4.4 kohm loads (l = 8.3 um) to keep the floor at ss_hot. When the current, the width and the load conductance scale together, neither gm/Id, nor the drop, nor the ro factor changes, so the gain stays the same. Only the bandwidth rises. The power rises by 1.35 mW at tt, and the pair's area and feedthrough by half.
+
+   Attempt 3 (not kept). IBIAS was scaled with the res_high_po sheet resistance in the bench (17.57 uA at the ss corners, 20 uA at tt, 23.47 uA at the ff corners), as a current made from a fixed voltage across a res_high_po would be. The tail current then tracks 1/R, the load drop no longer depends on the resistor corner, and the loads could be lengthened to 14.8 um (7.5 kohm) with the floor still met at ss_hot. This closes the row at every corner. It was not kept, because the macro is specified with a fixed bench current of 20 uA, which this would change. The tails would then carry 88 uA at the ss corners and 117 uA at the ff corners.
+
+   =======  ===========  ===========  ===========
+   Corner   attempt 1    attempt 2    attempt 3
+   =======  ===========  ===========  ===========
+   tt       6.26         6.27         6.97
+   ss_cold  7.51         7.52         7.64
+   ss_hot   5.97         5.97         6.07
+   ff_cold  6.17         6.18         7.66
+   ff_hot   4.90         4.89         6.12
+   =======  ===========  ===========  ===========
+
+   In every attempt the output common mode stayed at 1.202 V or more (ss_hot), the bandwidth at 1.08 GHz or more (ss_hot, attempt 3) and the tail margin at 0.150 V or more (ss_cold). The row preamp_gain stays unmet with 4.90 at ff_hot, the best figure reached with the fixed bench current. A load with a narrower process spread does not close it either. The kit's n-diffusion resistor spreads by 10% against 14% (a ratio of 0.82 against 0.77), which would add about 6%, with a junction on each output.
+
+Offset close to the limit at ff_hot
+   ``offset`` over 30 fixed-seed samples (``signoff sim signoff/littap.toml offset --corner CORNER --samples 30``, schematic) gives the sigma below with the 28/0.3 pair. The rows offset_sigma_ss_hot and offset_sigma_ff_hot hold the two hot corners, where the preamp gain is lowest.
+
+   =======  ============  ====================
+   Corner   sigma (mV)    first pair (20/0.2)
+   =======  ============  ====================
+   tt       4.54          4.46
+   ss_hot   4.28          4.38
+   ff_hot   5.93          5.38
+   =======  ============  ====================
+
+   The latch term dominates. The preamp alone gives 2.5 mV at tt over 60 seeds in a scratch DC run, so the rest, about 3.7 mV at tt and 5.2 mV at ff_hot, comes from the StrongARM through the preamp gain. That puts the latch near 23 mV at its own input, well above the 15 mV of its budget, and it is why a larger pair moves the total so little. The aim of 4.2 mV at tt is not reached.
+
+   A 30-sample sigma is uncertain by about 13%, and the draws follow the order of the devices in the netlist. Two unconnected devices added to the bias moved the tt figure of the first pair from 4.46 to 4.99 mV, which is why the first pair reads lower than the new one at ff_hot. Over 100 samples the 28/0.3 pair gives 4.46 mV at tt and 5.89 mV at ff_hot, against 4.95 mV and 6.07 mV for the first pair, so the ff_hot row is met with these seeds by a margin of about 0.1 mV and a true sigma near 5.9 mV. With the IBIAS of attempt 3 under the previous entry, ff_hot gave 4.78 mV over the same 30 samples.
 
 Encoder
 -------
