@@ -28,16 +28,82 @@ Hysteresis of 2 to 4 mV at the latch input
    A NAND input is loaded more just as that NAND starts to flip, which fed back into the regenerating latch nodes. Two inverters per side now sit between the latch nodes and SETB and RSTB. The cost is about 50 ps at ss_hot.
 
 Tail current 12 to 21% high
-   A self-cascode bias left its reference device at 0.22 V drain voltage, at the edge of saturation, so the tails carried 112 to 121 uA. The reference is now a diode at the tail's mid-range drain voltage with a low-threshold cascode above it, and the tails carry 95 to 101 uA over the input range.
+   A self-cascode bias left its reference device at 0.22 V drain voltage, at the edge of saturation, so the tails carried 112 to 121 uA. It was replaced by a diode-connected reference with a diode-connected lvt device stacked on it, which the next entry describes.
+
+Stacked diodes in place of a cascode
+   With the lvt device stacked as a second diode, the reference drain sat at its own gate voltage whatever the upper device did, so the mirror had no cascode. The stack also put the IBIAS pin at 1.48 V at ss_cold (1.37 V at tt), which leaves a real current source about 0.14 V at 1.62 V. The bench's source and its 1 Mohm do not show this.
+
+   The usual low-voltage cascode, with the reference gate taken from the cascode drain, does not fit here. Its cascode has only VBN less the reference drain voltage across it, and with the reference drain at the tails' mid-range voltage that is 0.04 V at ff_hot (VBN 0.66 V, tail drain 0.62 V with the input at 1.2 V).
+
+   The bias now takes the reference gate from a res_high_po level shift below the cascode gate. IBIAS enters the drain and gate of the cascode (xm2), which is one input-pair device at the pair's current density, so it drops the same gate-source voltage as the pair. xr1 carries part of IBIAS from the pin down to VBN, where xm3 sinks it. The reference drain then sits at VBN plus the resistor drop less the pair's gate-source voltage, which is the tail drain with the input near 1.2 V. In a scratch operating point it is within 0.04 V of the tail drain at tt, ss_cold and ss_hot, and 0.09 V and 0.13 V below it at ff_cold and ff_hot, where the low resistors shorten the shift. The tail current changes by about 1% for 0.1 V of drain voltage, so this is enough.
+
+   The level shift was chosen over a second branch (a follower or a replica stack from VDDA), because it needs no current beyond IBIAS and no bias of its own. Its cost is that IBIAS splits between the reference and xm3, so the reference carries 10 uA and the tail has ten 8/1 units. xm3 is 2.5% narrower than the reference, which centres the error band over the input range. The IBIAS pin sits at VBN plus the resistor drop, 1.17 V at tt and 1.25 V at ss_cold.
+
+   ``bias`` holds the 15 tails of a refcore-loaded row over VIN from 0.9 to 1.5 V. The row bias_tail_error takes each tail against five times the current that actually enters the pin. The bench's 1 Mohm adds 0.37 to 0.90 uA to the pin current, which the mirror passes on, so the absolute tail currents are also listed.
+
+   ===========  ==============  ================  ===================
+   Corner       tail error (%)  IBIAS below VDDA  tail current (uA)
+   ===========  ==============  ================  ===================
+   tt           3.14            0.63 V            100.9 to 106.4
+   ss_cold      3.42            0.37 V            98.7 to 105.3
+   ss_hot       3.55            0.40 V            100.8 to 105.7
+   ff_cold      3.25            0.85 V            100.9 to 107.0
+   ff_hot       3.05            0.90 V            103.2 to 107.7
+   ===========  ==============  ================  ===================
+
+   The figures are from ``signoff sim signoff/littap.toml bias --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` on the schematic. Because the higher tail current lowered the output common mode at ss_hot to 1.19 V in ``preamp``, the load resistors were shortened from 13.4 to 13.0 um (6.6 kohm), which gives 1.203 V.
 
 Tail out of saturation at ss_cold
    4/1 tail units left no margin at 1.62 V and -40 C with the input at 0.9 V. The unit was widened to 8/1 (0.100 V margin from the kit's Vdsat in a scratch operating point).
 
-Preamp gain below 6
-   With a polysilicon load and a fixed 100 uA tail, the output common-mode floor (1.2 V at 1.62 V with high resistors) caps the load drop at 0.42 V. At ff_hot the low resistors leave 0.325 V, and the pair's gm/Id of about 17 at 125 C gives a gain near 5.4 at best. The common-mode row is met and the gain row is listed as unmet: ``preamp`` gives 5.82 at tt and 4.44 at ff_hot, below the hand estimate, with the worst common mode 1.20 V at ss_hot. The offset still meets its row, because the latch term is about 1.6 mV at this gain.
+Two readings of the tail margin
+   ``preamp`` estimated the margin from a threshold replica (the tail drain less VBN plus the gate voltage of a lightly biased 8/1 unit) and gave 0.059 V at ss_cold, while the kit's vdsat gave about 0.10 V for the same circuit. The replica is gone. tail_margin_v is now the tail's drain-source voltage less the model's vdsat for the tail device, with the input and the reference at 0.9 V, and the row preamp_tail_margin holds it at 0.1 V or more. The ten-unit tail at 10 uA a unit gives the margins below (``signoff sim signoff/littap.toml preamp --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``, schematic).
 
-Bias pin headroom
-   The stacked cascode leaves the IBIAS pin at 1.48 V at ss_cold (1.37 V at tt), so a real current source feeding it has about 0.14 V at 1.62 V. The bench's source and its 1 Mohm do not show this.
+   ===========  ===========
+   Corner       margin (V)
+   ===========  ===========
+   tt           0.170
+   ss_cold      0.123
+   ss_hot       0.149
+   ff_cold      0.193
+   ff_hot       0.225
+   ===========  ===========
+
+Preamp gain below 6
+   The load drop is capped by the output common-mode floor of 1.2 V, which binds at ss_hot (1.62 V, high resistors), so the drop there is about 0.42 V. With a fixed tail current, the drop at ff_hot is smaller by the resistor spread, about 0.32 V, because the res_high_po sheet resistance is 277 ohm at the low corner against 370 ohm at the high one. The gain is gm/Id times the drop times ro/(R + ro). For the first pair (20/0.2), a scratch operating point at ff_hot gives gm/Id of 16.4 and ro of 33 kohm against 6.3 kohm, which with the 0.32 V drop gives about 4.4, as ``preamp`` does. The row needs about 19 for gm/Id times the ro factor at 125 C, close to the weak-inversion limit of about 22. Three attempts were made, each run as ``signoff sim signoff/littap.toml preamp --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` on the schematic. Attempts 2 and 3 ran on a copy of the project with the change, which was not kept.
+
+   Attempt 1 (kept). The pair was widened and lengthened to 28/0.3 (8.4 um2), deeper in weak inversion and with a higher ro, and the bias cascode follows it at 5.6/0.3. The limit is the signal feedthrough into the tap, which grows with the pair. At 123.05 MHz a scratch AC run gives 29.5 uA/V into the reference input against 16.9 uA/V for the first pair, 1.74 times as much. A 32/0.3 pair reached only 4.97 at ff_hot for 2.0 times the feedthrough. With the 28/0.3 pair, ``signoff sim signoff/littap.toml sine --corner tt -j 1`` gives a tap-8 error of 3.68 mV and a ladder ripple of 0.78 mV, against 2.06 mV and 0.51 mV for the first pair in the same bench. ``sine`` was run at tt alone, so the other corners of the tap-error row are still to be run with this pair.
+
+   Attempt 2 (not kept). The unused power was spent on a 150 uA tail (fifteen units), with the pair at 42/0.3 to keep its current density and 4.4 kohm loads (l = 8.3 um) to keep the floor at ss_hot. When the current, the width and the load conductance scale together, neither gm/Id, nor the drop, nor the ro factor changes, so the gain stays the same. Only the bandwidth rises. The power rises by 1.35 mW at tt, and the pair's area and feedthrough by half.
+
+   Attempt 3 (not kept). IBIAS was scaled with the res_high_po sheet resistance in the bench (17.57 uA at the ss corners, 20 uA at tt, 23.47 uA at the ff corners), as a current made from a fixed voltage across a res_high_po would be. The tail current then tracks 1/R, the load drop no longer depends on the resistor corner, and the loads could be lengthened to 14.8 um (7.5 kohm) with the floor still met at ss_hot. This closes the row at every corner. It was not kept, because the macro is specified with a fixed bench current of 20 uA, which this would change. The tails would then carry 88 uA at the ss corners and 117 uA at the ff corners.
+
+   =======  ===========  ===========  ===========
+   Corner   attempt 1    attempt 2    attempt 3
+   =======  ===========  ===========  ===========
+   tt       6.26         6.27         6.97
+   ss_cold  7.51         7.52         7.64
+   ss_hot   5.97         5.97         6.07
+   ff_cold  6.17         6.18         7.66
+   ff_hot   4.90         4.89         6.12
+   =======  ===========  ===========  ===========
+
+   In every attempt the output common mode stayed at 1.202 V or more (ss_hot), the bandwidth at 1.08 GHz or more (ss_hot, attempt 3) and the tail margin at 0.150 V or more (ss_cold). The row preamp_gain stays unmet with 4.90 at ff_hot, the best figure reached with the fixed bench current. A load with a narrower process spread does not close it either. The kit's n-diffusion resistor spreads by 10% against 14% (a ratio of 0.82 against 0.77), which would add about 6%, with a junction on each output.
+
+Offset close to the limit at ff_hot
+   ``offset`` over 30 fixed-seed samples (``signoff sim signoff/littap.toml offset --corner CORNER --samples 30``, schematic) gives the sigma below with the 28/0.3 pair. The rows offset_sigma_ss_hot and offset_sigma_ff_hot hold the two hot corners, where the preamp gain is lowest.
+
+   =======  ============  ====================
+   Corner   sigma (mV)    first pair (20/0.2)
+   =======  ============  ====================
+   tt       4.54          4.46
+   ss_hot   4.28          4.38
+   ff_hot   5.93          5.38
+   =======  ============  ====================
+
+   The latch term dominates. The preamp alone gives 2.5 mV at tt over 60 seeds in a scratch DC run, so the rest, about 3.7 mV at tt and 5.2 mV at ff_hot, comes from the StrongARM through the preamp gain. That puts the latch near 23 mV at its own input, well above the 15 mV of its budget, and it is why a larger pair moves the total so little. The aim of 4.2 mV at tt is not reached.
+
+   A 30-sample sigma is uncertain by about 13%, and the draws follow the order of the devices in the netlist. Two unconnected devices added to the bias moved the tt figure of the first pair from 4.46 to 4.99 mV, which is why the first pair reads lower than the new one at ff_hot. Over 100 samples the 28/0.3 pair gives 4.46 mV at tt and 5.89 mV at ff_hot, against 4.95 mV and 6.07 mV for the first pair, so the ff_hot row is met with these seeds by a margin of about 0.1 mV and a true sigma near 5.9 mV. With the IBIAS of attempt 3 under the previous entry, ff_hot gave 4.78 mV over the same 30 samples.
 
 Encoder
 -------
