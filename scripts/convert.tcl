@@ -18,7 +18,7 @@ if {$step eq ""} {
     error "the reference never steps up"
 }
 set instants {}
-foreach instant [measure::instants $table v(xdut.clkc)] {
+foreach instant [measure::instants $table v(xdut.xcore.clkc)] {
     if {$instant >= $step + $settling} {
         lappend instants $instant
     }

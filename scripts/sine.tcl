@@ -8,10 +8,10 @@ set currents {i(vdda) i(vddd) i(vrefp)}
 
 set table [measure::read_table [file join [measure::run_dir] sine.txt]]
 set times [measure::column $table time]
-set ladder [measure::column $table v(xdut.l8)]
-set tap [measure::column $table v(xdut.t8)]
+set ladder [measure::column $table v(xdut.xcore.l8)]
+set tap [measure::column $table v(xdut.xcore.t8)]
 
-set instants [measure::instants $table v(xdut.clkc)]
+set instants [measure::instants $table v(xdut.xcore.clkc)]
 if {[llength $instants] < $settle + $samples} {
     error "[llength $instants] decisions, [expr {$settle + $samples}] needed"
 }

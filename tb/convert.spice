@@ -4,6 +4,8 @@ littap convert: 16 mid-code levels, two samples each, references stepped up at p
 .include harness.spice
 .param clock_start=4n
 
+xdut VIN VREFP VREFN IBIAS CLK RST_N DOUT3 DOUT2 DOUT1 DOUT0 VDDA VDDD VSSA VSS littap
+
 * the taps start discharged, so every gate must charge its tap within 150 ns
 vrefp vrefp_source 0 pwl(0 0 3.5n 0 4.5n 1.5)
 vrefn vrefn_source 0 pwl(0 0 3.5n 0 4.5n 0.9)
@@ -17,10 +19,10 @@ vin vin_source 0 pwl(0 1.2 153.9n 1.2 154n 0.91875 161.9n 0.91875 162n 1.48125 1
 
 .control
 set num_threads=1
-save v(vsup) v(xdut.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(vin_source) v(vrefp_source) v(vrefn_source)
-tran 40p 292n
+save v(vsup) v(xdut.xcore.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(vin_source) v(vrefp_source) v(vrefn_source)
+tran 40p 292n 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata convert.txt v(vsup) v(xdut.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(vin_source) v(vrefp_source) v(vrefn_source)
+wrdata convert.txt v(vsup) v(xdut.xcore.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(vin_source) v(vrefp_source) v(vrefn_source)
 .endc
 .end

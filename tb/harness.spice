@@ -29,8 +29,6 @@ xclk clk_source 0 0 vsup vsup CLK sky130_fd_sc_hd__clkbuf_4
 vrst rst_source 0 pwl(0 0 {clock_start + 4n} 0 {clock_start + 4.1n} {vdd})
 xrst rst_source 0 0 vsup vsup RST_N sky130_fd_sc_hd__buf_2
 
-xdut VIN VREFP VREFN IBIAS CLK RST_N DOUT3 DOUT2 DOUT1 DOUT0 VDDA VDDD VSSA VSS littap
-
 * output loads
 xload3 CLK DOUT3 0 0 vsup vsup capture3 sky130_fd_sc_hd__dfxtp_1
 xload2 CLK DOUT2 0 0 vsup vsup capture2 sky130_fd_sc_hd__dfxtp_1

@@ -275,7 +275,7 @@ proc sine_extra {t} {
 test sine-script {ripple, tap error, missing code and power of a known record} -body {
     set folder [makeDirectory sine]
     write_record [file join $folder sine.txt] \
-        {time v(vsup) v(xdut.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(xdut.l8) v(xdut.t8) i(vdda) i(vddd) i(vrefp)} \
+        {time v(vsup) v(xdut.xcore.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(xdut.xcore.l8) v(xdut.xcore.t8) i(vdda) i(vddd) i(vrefp)} \
         [converter_rows 136 sine_code sine_extra]
     run_script sine $folder
 } -match glob -result {0 {ladder_ripple_mv = 4
@@ -303,7 +303,7 @@ proc convert_extra {t} {
 test convert-script {one wrong code among 32} -body {
     set folder [makeDirectory convert]
     write_record [file join $folder convert.txt] \
-        {time v(vsup) v(xdut.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(vin_source) v(vrefp_source) v(vrefn_source)} \
+        {time v(vsup) v(xdut.xcore.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(vin_source) v(vrefp_source) v(vrefn_source)} \
         [converter_rows 70 convert_code convert_extra]
     run_script convert $folder
 } -result {0 {code_errors = 1}}
