@@ -5,10 +5,12 @@ ENCODER_DIR := build/encoder
 LAYOUT_DIR := build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: encoder layout picture lock clean test sine signoff crossings mismatch-ramp
+.PHONY: encoder cosim layout picture lock clean test sine signoff crossings mismatch-ramp
 .DELETE_ON_ERROR:
 
 encoder: $(ENCODER_DIR)/encoder.spice
+
+cosim: $(ENCODER_DIR)/encoder.vvp
 
 # gate netlist
 # abc hangs when its temporary folder has a long path, so yosys gets TMPDIR=/tmp.
@@ -37,28 +39,35 @@ picture: doc/refcore.png
 doc/refcore.png: $(LAYOUT_DIR)/refcore.gds scripts/render.py
 	klayout -zz -r scripts/render.py -rd gds=$< -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=$@ -rd width=1600 -rd height=130
 
+# RTL for d_cosim
+# The Icarus shim delivers no events to a module without a timescale, so one is put ahead of the RTL.
+$(ENCODER_DIR)/encoder.vvp: rtl/encoder.sv
+	mkdir -p $(ENCODER_DIR)
+	printf '`timescale 1ps/1ps\n' > $(ENCODER_DIR)/timescale.v
+	iverilog -g2012 -o $@ $(ENCODER_DIR)/timescale.v rtl/encoder.sv
+
 CONFIGS := $(filter-out signoff/corners.toml %.limits.toml,$(wildcard signoff/*.toml))
 
 test:
 	tclsh tests/measure.test
 
-sine: encoder layout
+sine: encoder cosim layout
 	signoff sim signoff/littap.toml sine --corner tt
 
 # every configuration; SIGNOFF OPEN passes, SIGNOFF FAIL stops the build
-signoff: encoder layout
+signoff: encoder cosim layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # outside CI: block benches and convert at the crossings of the corner ranges
 CROSSINGS := ff_hot_1v62,ss_cold_1v98,ff_cold_rchigh,ss_hot_rclow
 
-crossings: encoder layout
+crossings: encoder cosim layout
 	mkdir -p build
 	signoff sim sweeps/crossings.toml gates preamp offset convert --corner $(CROSSINGS) --samples 0 \
 		--out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 # outside CI: the ramp over 10 mismatch samples beside the offset bench's 30
-mismatch-ramp: encoder layout
+mismatch-ramp: encoder cosim layout
 	mkdir -p build
 	signoff sim sweeps/mismatch.toml ramp offset --corner tt --out build/mismatch > build/mismatch.log 2>&1; \
 		status=$$?; cat build/mismatch.log; exit $$status
