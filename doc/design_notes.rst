@@ -62,3 +62,38 @@ Timestep too small at the slow corners
 
 Accuracy of the default tolerance
    ``sine`` at tt with reltol=1e-4 gave 0.426 mV of ladder ripple and 2.15 mV of tap error, against 0.424 mV and 2.12 mV at the default reltol (both with KLU and the trapezoidal method). The benches keep the default tolerance.
+
+Converter benches over the CI time
+   The 40 ps print step of every ``tran`` also capped its time step, and every point of ``ramp`` carried the 1,096 transistors of the kit-cell encoder. ``convert`` and ``ramp`` now allow a 2 ns maximum step, and ``ramp`` runs the encoder as its RTL. ``sine`` keeps the 40 ps cap (see the next entry). Above about 1 ns the clock's breakpoints, 1.9 ns apart at most, bind instead of the maximum step, so 1 ns and 2 ns gave the same points within two. The run time follows the Newton iterations more than the points, because longer steps need more iterations and are rejected more often. CPU times on the shared machine varied by up to half for one deck (``convert`` at 40 ps took 168 s and 244 s), so the iterations are the firmer measure.
+
+   The table gives the runs at tt, all on the schematic. The rows marked scratch are ``signoff sim`` runs of copies of the decks that differ only in the ``tran`` line and, for the kit-cell ``ramp``, in the encoder. The others are ``signoff sim signoff/littap.toml BENCH --corner tt`` on the decks as committed.
+
+   ========================== ============= =========== ================ ===========================================
+   Bench and encoder          Maximum step  Time points Iterations, CPU  Figures
+   ========================== ============= =========== ================ ===========================================
+   convert, kit cells         40 ps         8,538       35,608, 168 s    0 code errors
+   convert, kit cells         200 ps        4,928       29,939, 209 s    0 (scratch)
+   convert, kit cells         1 ns          4,554       28,756, 182 s    0 (scratch)
+   convert, kit cells         2 ns          4,554       161 s            0
+   sine, kit cells            40 ps         16,599      470 s            0.510 mV, 2.061 mV, 0 codes, 5.447 mW
+   sine, kit cells            200 ps        10,624      365 s            0.490 mV, 2.065 mV, 0 codes, 5.441 mW (scratch)
+   sine, kit cells            2 ns          10,247      74,818, 440 s    0.488 mV, 2.053 mV, 0 codes, 5.441 mW (scratch)
+   ramp, kit cells            40 ps         33,337      644 s            DNL 0.0623, INL 0.0687 LSB
+   ramp, kit cells            200 ps        17,979      494 s            DNL 0.0623, INL 0.0687 LSB (scratch)
+   ramp, kit cells            1 ns          15,770      650 s            DNL 0.0623, INL 0.0687 LSB (scratch)
+   ramp, RTL                  1 ns          15,667      209 s            DNL 0.0623, INL 0.0687 LSB (scratch)
+   ramp, RTL                  2 ns          15,665      173 s            DNL 0.0623, INL 0.0687 LSB
+   ========================== ============= =========== ================ ===========================================
+
+   Every ``ramp`` run above decoded the same code at each of its 281 decisions. INL moved by at most 2e-5 LSB, because the decision instants are interpolated on the clock edge and moved by up to 8 ps.
+
+   The first ``convert``, ``sine`` and ``ramp`` rows at 40 ps were run before littap was split into its core and the encoder. The split ``sine`` at tt gave the same 16,599 points and the same four figures. At ss_cold the committed decks ran through. ``convert`` gave 0 code errors (4,491 points, 152 s), ``sine`` 0.434 mV, 2.210 mV, 0 codes and 4.571 mW (16,144 points, 548 s), and ``ramp`` DNL 0.0623 and INL 0.0718 LSB (16,007 points, 150 s).
+
+Ripple read from a 50 ps kick
+   The ladder-side ripple of ``sine`` peaks about 0.45 ns after each falling clock edge, in a kick about 50 ps wide, and the script reads the peak from the points that ngspice writes. Any change of the step pattern therefore moves the figure. Over 52 to 100 ns at tt (scratch runs of ``sine`` cut to 100 ns) the peak read 0.510 mV with the 40 ps cap, 0.503 mV with 50 ps, 0.487 mV with 100 and 200 ps, and 0.527 mV with 10 ps. The tap error at the decisions in the same window read 1.509, 1.533, 1.518, 1.520 and 1.540 mV. The 40 ps cap itself thus reads the ripple about 0.02 mV low and the tap error about 0.03 mV low. A 50 ps cap saved nothing (83 s against 81 s for the 100 ns), and from 100 ps up the whole ``sine`` read the ripple 0.020 to 0.022 mV lower, so ``sine`` keeps the 40 ps cap. ``option trtol=1`` with a 200 ps cap read 0.529 mV and 1.535 mV, but took 136 s.
+
+XSPICE lowers trtol
+   With the d_cosim encoder, ngspice lowered trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), and ``ramp`` with a 200 ps cap took 33,432 points against 17,979 with the kit-cell encoder. ``set xtrtol=7`` in the deck restores the default, which gave 17,401 points and the same codes (scratch runs at tt).
+
+Encoder RTL without a timescale
+   Icarus output reached ngspice only when the module had a timescale. In a scratch deck of the encoder alone, DOUT stayed at 0 without one. ``make cosim`` compiles a one-line timescale file ahead of ``rtl/encoder.sv``, which stays unchanged.
