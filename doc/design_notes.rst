@@ -101,9 +101,86 @@ Offset close to the limit at ff_hot
    ff_hot   5.93          5.38
    =======  ============  ====================
 
-   The latch term dominates. The preamp alone gives 2.5 mV at tt over 60 seeds in a scratch DC run, so the rest, about 3.7 mV at tt and 5.2 mV at ff_hot, comes from the StrongARM through the preamp gain. That puts the latch near 23 mV at its own input, well above the 15 mV of its budget, and it is why a larger pair moves the total so little. The aim of 4.2 mV at tt is not reached.
+   The latch term dominates. The preamp alone gives 2.5 mV at tt over 60 seeds in a scratch DC run, so the rest, about 3.7 mV at tt and 5.2 mV at ff_hot, comes from the StrongARM through the preamp gain. That puts the latch near 23 mV at its own input, well above the 15 mV of its budget, and it is why a larger pair moves the total so little. With that latch the aim of 4.2 mV at tt was not reached. The next entry resizes the latch.
 
    A 30-sample sigma is uncertain by about 13%, and the draws follow the order of the devices in the netlist. Two unconnected devices added to the bias moved the tt figure of the first pair from 4.46 to 4.99 mV, which is why the first pair reads lower than the new one at ff_hot. Over 100 samples the 28/0.3 pair gives 4.46 mV at tt and 5.89 mV at ff_hot, against 4.95 mV and 6.07 mV for the first pair, so the ff_hot row is met with these seeds by a margin of about 0.1 mV and a true sigma near 5.9 mV. With the IBIAS of attempt 3 under the previous entry, ff_hot gave 4.78 mV over the same 30 samples.
+
+Latch offset near 20 mV
+   The StrongARM had a 1.5/0.3 input pair and 1/0.15 cross-coupled devices. A scratch deck of the latch alone, with each input fed through 6.6 kohm and 12 fF (the preamp's load resistor and an estimate of its drain capacitance) and the threshold searched to 0.03 mV, gave a sigma of 19.1 mV at its own input over 60 seeds at tt (common mode 1.45 V). Widening one group at a time over 30 seeds showed where it comes from. The input pair at 6/0.3 gave 10.4 mV and the cross-coupled NMOS at 2/0.3 gave 13.2 mV, while the cross-coupled PMOS at 2/0.3 gave 21.5 mV, no better than the original.
+
+   The first resize (input pair 6/0.3, cross-coupled NMOS 2/0.15) gave 7.0 mV but cut the preamp bandwidth at ss_hot from 1.23 to 0.98 GHz in ``preamp``. That bench holds the latch in reset, where the input pair is nearly off, so the preamp sees mostly its overlap and fringe capacitance, which grows with the width rather than the area. A 6/0.15 pair (0.9 um2) gave 1.05 GHz where a 3/0.3 pair of the same area gave 1.13 GHz. Long narrow pairs load the preamp least but are slow, and 2/0.5 took 496 ps to decide at ss_hot.
+
+   The latch now has a 3/0.3 input pair and 3/0.15 cross-coupled NMOS devices, and the PMOS pair and the tail are unchanged. The decision time is taken from the same scratch deck with nominal devices at ss_hot and a 1 mV input at the latch, after a cycle that decided the other way, from CLK crossing half the supply to SETB or RSTB crossing it. The SR latch output Q then settles 571 ps after the rising edge at worst, which is 1.44 ns before the falling edge that captures THERM.
+
+   ===============================  =========  =========  ===========  ==================
+   Latch (input, NMOS pair)         sigma tt   decision   bandwidth    note
+   ===============================  =========  =========  ===========  ==================
+   1.5/0.3, 1/0.15 (first)          19.1 mV    429 ps     1.23 GHz     60 seeds
+   6/0.3, 2/0.15                    7.0 mV     383 ps     0.98 GHz     60 seeds
+   4/0.3, 2/0.15                    8.6 mV     385 ps     1.08 GHz
+   3/0.3, 2/0.15                    9.9 mV     392 ps     1.13 GHz
+   2/0.5, 2/0.15                    9.8 mV     496 ps     1.16 GHz
+   3/0.3, 3/0.15 (kept)             8.6 mV     415 ps     1.13 GHz     60 seeds
+   3/0.3, 4/0.15                    8.5 mV     438 ps     1.13 GHz
+   ===============================  =========  =========  ===========  ==================
+
+   Sigma is at the latch input from the scratch deck at tt over 30 seeds unless marked. Decision time is from the same deck at ss_hot. Bandwidth is ``signoff sim signoff/littap.toml preamp --corner ss_hot`` on the schematic. The kept latch gives 8.2 mV at ss_hot (common mode 1.2 V) and 10.1 mV at ff_hot (1.65 V) over 30 seeds.
+
+   With the kept latch, ``signoff sim signoff/littap.toml offset --corner CORNER --samples 30`` (schematic, the same 30 seeds) gives the comparator sigma below. The device order is unchanged, so each sample keeps its draw.
+
+   =======  =============  ============
+   Corner   before (mV)    after (mV)
+   =======  =============  ============
+   tt       4.54           3.43
+   ss_hot   4.28           3.45
+   ff_hot   5.93           3.83
+   =======  =============  ============
+
+   Over 100 samples the comparator gives 3.32 mV at tt and 3.73 mV at ff_hot, against 4.46 mV and 5.89 mV with the first latch. The latch-alone sigma over the preamp gain is now about 1.4 mV at tt and 2.1 mV at ff_hot, so the preamp pair sets most of the offset.
+
+   The latch's input capacitance lowers the preamp bandwidth by 7 to 9%, and gain, output common mode and tail margin do not change (``signoff sim signoff/littap.toml preamp --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``, schematic).
+
+   =======  =====  ==================  =================  ==============  ================
+   Corner   gain   bandwidth (GHz)     bandwidth (GHz)    output cm (V)   tail margin (V)
+                   first latch         kept latch
+   =======  =====  ==================  =================  ==============  ================
+   tt       6.26   1.557               1.435              1.446           0.189
+   ss_cold  7.51   1.371               1.270              1.237           0.150
+   ss_hot   5.97   1.226               1.134              1.203           0.178
+   ff_cold  6.17   1.973               1.804              1.679           0.202
+   ff_hot   4.90   1.788               1.624              1.651           0.231
+   =======  =====  ==================  =================  ==============  ================
+
+   ``signoff sim signoff/littap.toml convert --corner tt,ss_hot`` gives no code error at either corner with the kept latch. Under the full-scale sine (``signoff sim signoff/littap.toml sine --corner tt -j 1``, extracted reference core with schematic comparators) the larger latch costs 0.16 mW and leaves the tap error where it was. ``sine`` was run at tt alone.
+
+   ============  ===============  ===============  ==========
+   Latch         tap error (mV)   ladder ripple    power (mW)
+                                  (mV)
+   ============  ===============  ===============  ==========
+   first         3.64             0.79             5.54
+   kept          3.61             0.81             5.70
+   ============  ===============  ===============  ==========
+
+Preamp pair kept at 28/0.3
+   The offset margin would allow a smaller preamp pair, which would lower the tap feedthrough. Every pair of 4 to 7 um2 tried lowered the gain at ff_hot, which is already below the preamp_gain row, so the 28/0.3 pair was kept. The smaller pairs lose gm/Id or output resistance or both. The gains below are from ``signoff sim signoff/littap.toml preamp --corner ss_hot,ff_hot`` on the schematic.
+
+   =========  ======  ========  ========
+   Pair       um2     ss_hot    ff_hot
+   =========  ======  ========  ========
+   28/0.3     8.4     5.97      4.90
+   28/0.25    7.0     5.97      4.69
+   24/0.3     7.2     5.84      4.79
+   20/0.3     6.0     5.67      4.65
+   18/0.3     5.4     5.54      4.56
+   16/0.3     4.8     5.40      4.45
+   20/0.25    5.0     5.69      4.54
+   26/0.2     5.2     5.68      4.52
+   32/0.2     6.4     5.77      4.58
+   30/0.18    5.4     5.53      4.32
+   36/0.15    5.4     5.03      3.53
+   14/0.35    4.9     5.10      4.21
+   12/0.4     4.8     4.73      3.91
+   =========  ======  ========  ========
 
 Encoder
 -------
