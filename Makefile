@@ -63,7 +63,7 @@ CROSSINGS := ff_hot_1v62,ss_cold_1v98,ff_cold_rchigh,ss_hot_rclow
 
 crossings: encoder cosim layout
 	mkdir -p build
-	signoff sim sweeps/crossings.toml gates preamp offset convert --corner $(CROSSINGS) --samples 0 \
+	signoff sim sweeps/crossings.toml gates preamp bias offset convert --corner $(CROSSINGS) --samples 0 \
 		--out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 # outside CI: the ramp over 10 mismatch samples beside the offset bench's 30

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through three reviews before design work and a second review later, each made from the specification and the plan alone, by hand calculation and with no simulation. Rows 1 to 9 are the first reviews' findings and row 10 is the second review's. The table keeps the failing case, its severity, the fix taken into the plan or the design (or the reason for none) and the bench, row or test that covers it. Where the covering part is not built yet, it is named and listed in ``signoff/pending``.
+The plan went through three reviews before design work and a second review later, each made from the specification and the plan alone, by hand calculation and with no simulation. Rows 1 to 9 are the first reviews' findings and row 10 is the second review's. Rows 11 to 17 come from a review of the first landed circuit, which read its netlists and benches and made short scratch runs of copies of them. The table keeps the failing case, its severity, the fix taken into the plan or the design (or the reason for none) and the bench, row or test that covers it. Where the covering part is not built yet, it is named and listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,38 @@ The plan went through three reviews before design work and a second review later
      - serious
      - ``convert`` starts with both references at 0 V, steps them up, and counts codes from 150 ns after the step, at every corner. Ron is limited to 20 kohm at every corner by a project row, not only reported.
      - ``convert`` (``convert_tt``, ``convert``); the three gate Ron rows; the gate-tie fault, which ``convert`` catches with 30 wrong codes at tt (schematic, fault run of ``signoff run signoff/littap.toml``). The old bench with pre-settled taps was not simulated with the fault.
+   * - 11
+     - The macro's ground was ideal in every bench, and the tap capacitors shared it with the latches. At ff_cold, in a row of refcore, bias and 15 comparators with VSS through 0.5 ohm, the tap-8 error rose from 1.84 to 3.38 mV and the ladder ripple from 0.47 to 1.27 mV.
+     - serious
+     - littap has a quiet ground VSSA for refcore (tap capacitors, gate ties, ladder body), the preamps and bias. VSS keeps the latches, SR latches, clock driver and encoder. Every bench routes each ground pin to the bench ground through 0.5 ohm. The drawn core has its substrate ties on VSSA alone under the isolated-substrate marker, so LVS keeps the two grounds apart.
+     - ``sine`` (``ladder_ripple``, ``tap_error``) at every corner on the extracted core with both ground routes; ``lvs`` of ``signoff/refcore.toml``
+   * - 12
+     - The bias block's lvt device was a diode stacked on the reference diode, not a cascode, and it lifted the IBIAS pin to 1.48 V at ss_cold, 0.14 V below a 1.62 V supply.
+     - serious
+     - A cascode mirror whose cascode gate sits a res_high_po drop above VBN, so the reference drain lands near the tails' drain with the input at 1.2 V. The IBIAS pin sits 0.37 V or more below VDDA.
+     - ``bias`` (``bias_tail_error``, each tail within 5% of five times the pin current over 0.9 to 1.5 V; ``ibias_headroom``, at least 0.3 V), every corner
+   * - 13
+     - The preamp tail margin was 0.059 V at ss_cold against the plan's 0.1 V, and no row held it.
+     - minor
+     - One definition (the tail's drain-source voltage less the model's vdsat, input at 0.9 V), and a tail of ten 8/1 units at 10 uA each.
+     - ``preamp`` (``preamp_tail_margin``, at least 0.1 V), every corner
+   * - 14
+     - The preamp gain was 4.44 at ff_hot against the project's own row of 6, because the low resistors leave about 0.32 V of load drop under the 1.2 V output common-mode floor with a fixed tail current.
+     - minor while the offset rows hold
+     - Three attempts, recorded in ``doc/design_notes.rst``. The kept one (a 28/0.3 pair) reaches 4.90 at ff_hot. Closing the row needs a bias current that tracks the load resistors, which the fixed 20 uA bench current does not allow. The row stays unmet and listed.
+     - ``preamp`` (``preamp_gain``), every corner, listed in ``signoff/pending``; ``offset`` (``offset_sigma``, ``offset_sigma_ss_hot``, ``offset_sigma_ff_hot``, 30 samples each)
+   * - 15
+     - ``convert`` released RST_N on the same 0.1 ns as a falling clock edge, so every encoder flip-flop saw a recovery hazard.
+     - minor
+     - RST_N is released 4 ns after the clock starts, midway between two falling edges.
+     - ``convert`` (``convert_tt``, ``convert``)
+   * - 16
+     - CI had 3 minutes of headroom against its 30-minute aim, with half of the specification's benches still to come.
+     - serious (for the aim)
+     - The longest benches start first. ``convert`` and ``ramp`` allow a 2 ns maximum step, and ``ramp`` runs the encoder as its RTL through d_cosim, because its rows rest on the comparators alone. ``sine`` keeps the 40 ps step, because its ripple peak is a 50 ps kick that a longer step reads 0.02 mV lower.
+     - The run-time table in the README; the wall time of ``.ci/run`` on a clean clone
+   * - 17
+     - The comparators spread more in the converter than on the offset bench (5.97 mV over 90 transition levels of six mismatch samples, against 4.46 mV on the offset bench).
+     - serious
+     - ``make mismatch-ramp`` runs the ramp at tt over 10 fixed-seed mismatch samples beside the offset bench's 30, and ``scripts/mismatch_record.tcl`` writes the spread, DNL and INL of each sample to ``doc/mismatch_ramp.rst``. In the record's run at tt (schematic comparators, extracted core), the 150 transition levels of 10 samples spread with a sigma of 3.31 mV about a mean of 1.40 mV, against 3.43 mV for the offset bench's 30 samples in the same run, so no excess spread remains. The earlier excess was not traced to one cause. Since then the grounds were split, the latch was resized and the preamp pair was enlarged, and the two figures now agree within their sampling uncertainty (about 6% and 13%).
+     - ``doc/mismatch_ramp.rst``, outside CI
