@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first circuit was built, with its cause and the fix that was taken. Every figure is from the schematic. A figure that names a bench comes from that sign-off bench at the corner named. The others come from scratch simulations of the block alone, at the corner named or else at tt, with the same models and ngspice settings. Those scratch decks are not kept in the project.
+Each entry is a failure met while the circuit was built, with its cause and the fix that was taken. Every figure is from the schematic, except where an entry says that the reference core was extracted from its layout (the Layout section, and the converter benches since the core was drawn). A figure that names a bench comes from that sign-off bench at the corner named. The others come from scratch simulations of the block alone, at the corner named or else at tt, with the same models and ngspice settings. Those scratch decks are not kept in the project.
 
 Reference core
 --------------

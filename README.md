@@ -18,27 +18,34 @@ Fifteen comparators see the same near-Nyquist input, so their kickback and feedt
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE with junction areas and estimated wire loads, the encoder as kit-cell transistors). All of them come from one run of the whole sign-off, `signoff run signoff/littap.toml`, on the netlists of this commit, with ngspice's gear method and KLU. The typical corner is tt, 1.80 V, 27 C; the worst is taken over the five corners of `signoff/corners.toml` (tt, ss_cold, ss_hot, ff_cold, ff_hot). A single bench at tt is `signoff sim signoff/littap.toml BENCH --corner tt`.
+All figures below come from one clean-clone run of `.ci/run` on this commit's netlists (`signoff run signoff/littap.toml` and `signoff run signoff/refcore.toml`, ngspice with the gear method and KLU). The converter benches simulate the reference core as extracted from its layout (capacitance only) with schematic comparators, bias and clock driver as its load, and `signoff` labels those rows "on the schematic" even so. `gates` also simulates the extracted core, in both configurations. `preamp`, `bias` and `offset` are schematic benches. `ramp` runs the encoder as its RTL through d_cosim, and `convert` and `sine` run it as kit-cell transistors. The typical corner is tt, 1.80 V, 27 C, and the worst is taken over the five corners of `signoff/corners.toml` (tt, ss_cold, ss_hot, ff_cold, ff_hot). A single bench at tt is `signoff sim signoff/littap.toml BENCH --corner tt`.
 
 | Row | Bench | At tt | Worst of five corners | Limit | Status |
 |---|---|---|---|---|---|
 | Wrong codes, 16 mid-code levels after a power-up step of the references | convert | 0 | 0 | 0 | met |
-| Peak ripple at the ladder side of tap 8, 123.05 MHz full-scale sine | sine | 0.42 mV | 0.47 mV (ff_cold) | 5 mV | met on the schematic; the extracted core is still to come |
-| Tap-8 error at the comparator side at each decision instant | sine | 2.13 mV | 2.17 mV (ss_cold) | 5 mV | met on the schematic; the extracted core is still to come |
+| Peak ripple at the ladder side of tap 8, 123.05 MHz full-scale sine | sine, extracted core | 0.81 mV | 1.00 mV (ff_cold) | 5 mV | met |
+| Tap-8 error at the comparator side at each decision instant | sine, extracted core | 3.58 mV | 3.76 mV (ss_cold) | 5 mV | met |
 | Missing codes, 123.05 MHz full-scale sine | sine | 0 | 0 | 0 | met |
-| Power at 250 MS/s, ladder and bias current included | sine | 5.45 mW | tt only | 9 mW | met |
+| Power at 250 MS/s, ladder and bias current included | sine | 5.71 mW | tt only | 9 mW | met |
 | DNL, 16 samples per code | ramp | 0.062 LSB | 0.062 LSB | 0.5 LSB | met |
-| INL against the reference sources, no end-point correction | ramp | 0.069 LSB | 0.129 LSB (ff_hot) | 0.5 LSB | met |
-| Comparator offset sigma, 30 mismatch samples | offset | 4.46 mV | tt only | 6 mV | met |
-| Gate on-resistance at taps 1, 8 and 15 | gates | 7.96, 6.14, 4.58 kohm | 3.57 (tap 15, ff_cold) to 12.33 kohm (tap 1, ss_cold) | 2 to 20 kohm | met |
-| Comparator-side impedance of tap 8 at 123.05 MHz | gates | 683 ohm | 691 ohm (ss_hot) | 860 ohm | met |
-| Preamp gain into the latch | preamp | 5.82 | 4.44 (ff_hot) | 6 | unmet at tt, ss_hot, ff_cold and ff_hot; listed |
-| Preamp -3 dB bandwidth into the latch | preamp | 2.08 GHz | 1.60 GHz (ss_hot) | 0.8 GHz | met |
-| Preamp output common mode at the lower input | preamp | 1.45 V | 1.20 V (ss_hot) | 1.2 V | met |
+| INL against the reference sources, no end-point correction | ramp | 0.130 LSB | 0.130 LSB (tt) | 0.5 LSB | met |
+| Comparator offset sigma, 30 mismatch samples | offset | 3.43 mV | 3.83 mV (ff_hot), 3.45 mV (ss_hot) | 6 mV | met |
+| Gate on-resistance at taps 1, 8 and 15 | gates, extracted core | 7.97, 6.15, 4.59 kohm | 3.58 (tap 15, ff_cold) to 12.36 kohm (tap 1, ss_cold) | 2 to 20 kohm | met |
+| Comparator-side impedance of tap 8 at 123.05 MHz | gates, extracted core | 668 ohm | 676 ohm (ss_hot) | 860 ohm | met |
+| Tail current error against five times the IBIAS pin current, input 0.9 to 1.5 V | bias | 3.17% | 3.65% (ss_hot) | 5% | met |
+| IBIAS pin below VDDA | bias | 0.63 V | 0.37 V (ss_cold) | 0.3 V | met |
+| Preamp gain into the latch | preamp | 6.26 | 4.90 (ff_hot) | 6 | unmet at ss_hot and ff_hot; listed |
+| Preamp -3 dB bandwidth into the latch | preamp | 1.44 GHz | 1.13 GHz (ss_hot) | 0.8 GHz | met |
+| Preamp output common mode at the lower input | preamp | 1.45 V | 1.203 V (ss_hot) | 1.2 V | met |
+| Preamp tail margin (drain-source voltage less the model's vdsat, input at 0.9 V) | preamp | 0.19 V | 0.15 V (ss_cold) | 0.1 V | met |
 
-The planted gate-tie fault (the PMOS gates of the transmission gates tied to VDDA, `tests/faults/gate_tie.patch`) is caught by `convert` at tt.
+The gate and impedance rows are held in both configurations with the same figures. The drawn core is 412 by 26 um, passes DRC in the PDK's KLayout deck and Magic's rules, and matches its schematic in LVS.
 
-The SNDR, the model's agreement with the transistors, the encoder's logic bench and its flow, the layout of the reference core and the stretch rows are not built yet. They stand in `signoff/pending` with every row that is still unmet.
+The planted faults are caught: the gate-tie fault (the PMOS gates of the transmission gates tied to VDDA in the layout and the schematic, `tests/faults/gate_tie.patch`) by `convert` at tt, and the layout fault (one gate's ladder-side via left out, `tests/faults/missing_tap_contact.patch`) by LVS of refcore.
+
+Outside CI, doc/crossings.rst gives every block bench and `convert` at the four crossing corners, and doc/mismatch_ramp.rst the ramp at tt over 10 mismatch samples (sigma of the 150 transition levels 3.31 mV, DNL up to 0.31 LSB and INL up to 0.32 LSB).
+
+The SNDR, the model's agreement with the transistors, the encoder's logic bench and its flow, and the stretch rows are not built yet. They stand in `signoff/pending` with the preamp gain row, which is still unmet.
 
 ## Ports
 
@@ -59,20 +66,24 @@ The SNDR, the model's agreement with the transistors, the encoder's logic bench 
 
 | Path | Contents |
 |---|---|
-| cells/ | one subcircuit a file: refcore, bias, preamp, strongarm, srlatch, and the parents comparator and littap |
+| cells/ | one subcircuit a file: refcore, bias, preamp, strongarm, srlatch, and the parents comparator, core (the analog core with its clock driver) and littap (core and encoder) |
+| layout/refcore.tcl | the Magic script that draws the reference core from the PDK's device generators |
 | rtl/encoder.sv | bubble-correcting thermometer-to-binary encoder |
 | scripts/synth.tcl, scripts/cdl.tcl | Yosys synthesis to sky130_fd_sc_hd and OpenROAD's write_cdl, which writes build/encoder/encoder.spice |
 | tb/ | ngspice testbenches; harness.spice holds the sources and loads that every converter bench shares |
 | scripts/measure.tcl | measurements on the benches' waveforms, with one post script a bench |
+| scripts/mismatch_record.tcl | writes doc/mismatch_ramp.rst from a run of `make mismatch-ramp` |
+| scripts/render.py | KLayout script that renders doc/refcore.png (KLayout runs Python or Ruby, not Tcl) |
 | tests/ | tests of the measurements (tests/cases holds their inputs) and the planted faults (tests/faults) |
-| signoff/ | the sign-off configuration, the locked rows copied from the lock, and the list of open items |
-| doc/ | the design review and the design notes |
+| signoff/ | the sign-off configurations (littap.toml for the converter, refcore.toml for the drawn core), the locked rows copied from the lock, and the list of open items |
+| sweeps/ | configurations run outside CI: the crossings and the ramp with mismatch |
+| doc/ | the design review, the design notes, the crossings, the mismatch ramp record and the picture of the core |
 
 ## Running
 
-The project needs ngspice, Yosys, OpenROAD, Tcl, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`.
+The project needs ngspice, Yosys, OpenROAD, Icarus Verilog, Magic, Tcl, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. KLayout is needed only for the picture. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`. At present `signoff/littap.toml` ends `SIGNOFF OPEN` and `signoff/refcore.toml` ends `SIGNOFF PASS`, which is the last line of `.ci/run`'s sign-off before it prints the list.
 
-The whole sign-off, from a clean tree:
+The whole sign-off, from a clean tree (both configurations):
 
     make signoff
 
@@ -80,23 +91,29 @@ The tests of the measurement scripts:
 
     make test
 
-The converter on the near-Nyquist sine at the typical corner alone:
+`.ci/run` installs the packages, builds the encoder netlist, its RTL for d_cosim and the layout, runs the tests and the sign-off, and prints `signoff/pending`. Other targets:
 
-    make sine
-
-`.ci/run` installs the packages, builds the encoder netlist, runs the tests and the sign-off, and prints `signoff/pending`. `make lock` copies the locked rows from the project's lock into `signoff/`.
+| Target | Does |
+|---|---|
+| `make sine` | the converter on the near-Nyquist sine at tt alone |
+| `make layout` | draws build/layout/refcore.mag and .gds |
+| `make picture` | renders doc/refcore.png from the layout |
+| `make crossings` | block benches and `convert` at the four crossing corners (outside CI); doc/crossings.rst records the result |
+| `make mismatch-ramp` | the ramp at tt over 10 mismatch samples beside the offset bench, and regenerates doc/mismatch_ramp.rst (outside CI) |
+| `make lock` | copies the locked rows from the project's lock into `signoff/` |
 
 ## Run time
 
-Wall time of each ngspice run of the sign-off above, with one thread a run and eight runs at once on eight cores; a run alone is somewhat faster. Each converter bench at tt:
+Wall time of each ngspice run in the clean-clone CI run above, with one thread a run and eight runs at once on eight cores. Each run is single-threaded, so its CPU time is about the same.
 
-| Bench | Simulated time | Time at tt | Slowest corner |
-|---|---|---|---|
-| convert | 292 ns | 4.1 min | 5.0 min (ff_cold) |
-| sine | 572 ns | 9.2 min | 12.7 min (ff_cold) |
-| ramp | 1,152 ns | 13.7 min | 16.4 min (ff_cold) |
-| offset | 11 steps of 5.6 ns, each sample | 2 to 4 s a sample | tt only |
-| gates | DC and one AC point | 1 s | |
-| preamp | DC and AC | under 1 s | |
+| Bench | Simulated time, maximum step | tt | Slowest corner | All runs |
+|---|---|---|---|---|
+| sine | 572 ns, 40 ps | 9.2 min | 12.0 min (ff_cold) | 49 min |
+| ramp (encoder RTL) | 1,152 ns, 2 ns | 4.1 min | 4.1 min (tt) | 17 min |
+| convert | 292 ns, 2 ns | 3.2 min | 3.6 min (ff_cold) | 16 min |
+| offset | 11 steps of 5.6 ns, each sample | under 2 s a sample | | 90 samples, 2.8 min |
+| gates, preamp, bias | DC and AC | about 1 s | | 15 runs, 10 s |
+| gate-tie fault (convert at tt) | | 2.3 min | | |
+| refcore configuration (DRC, LVS, extraction, gates) | | | | about 20 s |
 
-The converter has about 1,800 transistors, 1,096 of them in the encoder. The whole sign-off runs each converter bench at five corners, 30 offset samples and the planted gate-tie fault, and took about 32 minutes.
+The whole `.ci/run` took 17.4 minutes of wall time and 87 CPU-minutes. The converter has about 1,800 transistors, 1,096 of them in the encoder, which the ramp replaces by its RTL.
