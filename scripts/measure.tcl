@@ -300,6 +300,58 @@ proc measure::threshold {steps resolution} {
     return [expr {0.5 * ($low + $high)}]
 }
 
+# Signal to noise and distortion of a coherent record, from its DFT. Every
+# bin from 1 to N/2 other than the signal's counts as noise or distortion.
+proc measure::sndr {values cycles} {
+    set count [llength $values]
+    if {$count < 16} {
+        error "a spectrum needs 16 samples or more, not $count"
+    }
+    if {![string is integer -strict $cycles] || $cycles < 1 || 2 * $cycles >= $count} {
+        error "the signal must lie between bin 1 and bin [expr {$count / 2 - 1}], not at '$cycles'"
+    }
+    set energy 0.0
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+        set energy [expr {$energy + $value ** 2}]
+    }
+    set angle [expr {2 * acos(-1) / $count}]
+    for {set n 0} {$n < $count} {incr n} {
+        lappend cosines [expr {cos($angle * $n)}]
+        lappend sines [expr {sin($angle * $n)}]
+    }
+    set signal 0.0
+    set rest 0.0
+    for {set bin 1} {2 * $bin <= $count} {incr bin} {
+        set real 0.0
+        set imaginary 0.0
+        set index 0
+        foreach value $values {
+            set real [expr {$real + $value * [lindex $cosines $index]}]
+            set imaginary [expr {$imaginary - $value * [lindex $sines $index]}]
+            set index [expr {($index + $bin) % $count}]
+        }
+        set power [expr {$real ** 2 + $imaginary ** 2}]
+        if {2 * $bin == $count} {
+            set power [expr {$power / 2.0}]
+        }
+        if {$bin == $cycles} {
+            set signal $power
+        } else {
+            set rest [expr {$rest + $power}]
+        }
+    }
+    if {$signal <= 1e-12 * $count * $energy} {
+        error "the record holds no signal at bin $cycles"
+    }
+    if {$rest <= 1e-12 * $signal} {
+        error "the record has no noise or distortion to measure"
+    }
+    return [expr {10 * log10($signal / $rest)}]
+}
+
 # Decision instants are the rising crossings of the comparators' clock.
 proc measure::instants {table clock} {
     set times [column $table time]

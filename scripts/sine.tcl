@@ -36,3 +36,4 @@ measure::report ladder_ripple_mv [expr {1e3 * [measure::peak_deviation $times $l
 measure::report tap_error_mv [expr {1e3 * $tap_error}]
 measure::report missing_codes [measure::missing_codes $codes $levels]
 measure::report power_mw [expr {1e3 * [measure::power $table $currents $start $stop]}]
+measure::report sndr_db [measure::sndr $codes 63]

@@ -272,7 +272,7 @@ proc sine_extra {t} {
     list $ladder $tap -1e-3 -0.5e-3 -1e-3
 }
 
-test sine-script {ripple, tap error, missing code and power of a known record} -body {
+test sine-script {ripple, tap error, missing code, power and SNDR of a known record} -body {
     set folder [makeDirectory sine]
     write_record [file join $folder sine.txt] \
         {time v(vsup) v(xdut.xcore.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(xdut.xcore.l8) v(xdut.xcore.t8) i(vdda) i(vddd) i(vrefp)} \
@@ -281,7 +281,8 @@ test sine-script {ripple, tap error, missing code and power of a known record} -
 } -match glob -result {0 {ladder_ripple_mv = 4
 tap_error_mv = 2.5
 missing_codes = 1
-power_mw = 4.5}}
+power_mw = 4.5
+sndr_db = 24.214}}
 
 proc convert_code {decision} {
     # decisions from 152 ns hold mid-code levels, code k at decisions 2k and 2k+1
@@ -440,6 +441,61 @@ test mismatch-record-missing {a sample folder missing fails} -body {
     catch {exec tclsh [file join $scripts mismatch_record.tcl] $folder 2 [file join $folder record.rst]} message
     set message
 } -match glob -result {*no run folder*tt_sample_2*}
+
+proc tones {count parts} {
+    set values {}
+    for {set n 0} {$n < $count} {incr n} {
+        set value 0.0
+        foreach {bin amplitude} $parts {
+            set value [expr {$value + $amplitude * sin(2 * acos(-1) * $bin * $n / $count + 0.3 * $bin)}]
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+test sndr-harmonic {a third harmonic a tenth of the signal gives 20 dB} -body {
+    near [measure::sndr [tones 128 {63 1.0 61 0.1}] 63] 20.0 1e-6
+} -result 1
+
+test sndr-order {the bin named as the signal decides, whichever tone is larger} -body {
+    list [near [measure::sndr [tones 128 {5 0.5 63 1.0}] 63] 6.0206 1e-3] \
+        [near [measure::sndr [tones 128 {5 0.5 63 1.0}] 5] -6.0206 1e-3]
+} -result {1 1}
+
+test sndr-quantiser {an ideal 4-bit quantiser of a full-scale sine, 1024 samples} -body {
+    set codes {}
+    for {set n 0} {$n < 1024} {incr n} {
+        set vin [expr {1.2 + 0.3 * sin(2 * acos(-1) * 511 * $n / 1024.0 + 0.1)}]
+        lappend codes [measure::ideal_code $vin 0.9 1.5 16]
+    }
+    set value [measure::sndr $codes 511]
+    expr {$value > 25.0 && $value < 26.5}
+} -result 1
+
+test sndr-offset-free {a constant added to every sample changes nothing} -body {
+    near [measure::sndr [lmap value [tones 128 {63 1.0 20 0.05}] {expr {$value + 7.5}}] 63] 26.0206 1e-3
+} -result 1
+
+test sndr-bad-bin {a signal bin beyond half the record fails} -body {
+    measure::sndr [tones 128 {63 1.0}] 64
+} -returnCodes error -match glob -result {*between bin 1 and bin 63*}
+
+test sndr-garbled {a garbled sample fails} -body {
+    measure::sndr [lreplace [tones 128 {63 1.0}] 9 9 x] 63
+} -returnCodes error -match glob -result {*'x' is not a number*}
+
+test sndr-short {too short a record fails} -body {
+    measure::sndr {1 2 3 4} 1
+} -returnCodes error -match glob -result {*16 samples*}
+
+test sndr-clean {a pure tone fails} -body {
+    measure::sndr [tones 128 {3 1.0}] 3
+} -returnCodes error -match glob -result {*no noise*}
+
+test sndr-flat {a constant record fails} -body {
+    measure::sndr [lrepeat 128 1.0] 3
+} -returnCodes error -match glob -result {*no signal*}
 
 set failed $tcltest::numTests(Failed)
 cleanupTests
