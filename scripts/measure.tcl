@@ -308,6 +308,24 @@ proc measure::instants {table clock} {
     return [crossings $times [column $table $clock] $level rise]
 }
 
+# the decisions after the settling ones
+proc measure::measured {instants settle samples} {
+    if {[llength $instants] < $settle + $samples} {
+        error "[llength $instants] decisions, [expr {$settle + $samples}] needed"
+    }
+    return [lrange $instants $settle [expr {$settle + $samples - 1}]]
+}
+
+# Peak deviation over the measured samples from the static value half a
+# period before the first decision, while the clock has not started yet.
+proc measure::ripple {times values instants settle samples} {
+    set measured [measured $instants $settle $samples]
+    set period [expr {[lindex $instants 1] - [lindex $instants 0]}]
+    set static [at $times $values [expr {[lindex $instants 0] - 0.5 * $period}]]
+    set start [lindex $measured 0]
+    return [peak_deviation $times $values $static $start [expr {$start + $samples * $period}]]
+}
+
 proc measure::codes_at {table bits instants delay} {
     set times [column $table time]
     set threshold [expr {0.5 * [lindex [column $table v(vsup)] 0]}]
@@ -335,6 +353,33 @@ proc measure::power {table currents start stop} {
         set total [expr {$total + [average $times $drawn $start $stop]}]
     }
     return $total
+}
+
+# columns of a table between two times, as ngspice's wrdata writes them
+proc measure::write_window {path table names start stop} {
+    set times [column $table time]
+    locate $times $start
+    locate $times $stop
+    if {$stop <= $start} {
+        error "empty window $start to $stop"
+    }
+    set columns [list $times]
+    foreach name $names {
+        lappend columns [column $table $name]
+    }
+    set channel [open $path w]
+    puts $channel [join [concat time $names] " "]
+    for {set index 0} {$index < [llength $times]} {incr index} {
+        set time [lindex $times $index]
+        if {$time >= $start && $time <= $stop} {
+            set row {}
+            foreach values $columns {
+                lappend row [lindex $values $index]
+            }
+            puts $channel [join $row " "]
+        }
+    }
+    close $channel
 }
 
 proc measure::report {name value} {

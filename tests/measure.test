@@ -89,6 +89,74 @@ test peak-window {a spike outside the window is ignored} -body {
     near [measure::peak_deviation {0 1 2 3 4} {5.0 1.002 1.0 1.0 9.0} 1.0 1 3] 0.002 1e-12
 } -result 1
 
+# measured samples and ripple
+
+test measured-known {the samples after the settling ones} -body {
+    measure::measured {0 4 8 12 16 20 24} 2 3
+} -result {8 12 16}
+
+test measured-short {too few decisions fail} -body {
+    measure::measured {0 4 8 12} 2 3
+} -returnCodes error -match glob -result {4 decisions, 5 needed}
+
+# a ladder that settles to 1.2 V by 5 ns, with decisions at 10, 14, .. 34 ns,
+# and a 9 mV spike while settling and another after the measured samples
+proc ladder {first second} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 40} {incr i} {
+        set value [expr {$i < 5 ? 1.19 : 1.2}]
+        switch $i {
+            12 - 35 {set value 1.209}
+            21 {set value [expr {1.2 + $first}]}
+            25 {set value [expr {1.2 + $second}]}
+        }
+        lappend times [expr {$i * 1e-9}]
+        lappend values $value
+    }
+    list $times $values
+}
+
+test ripple-both-orders {the larger deviation wins whichever sign comes first} -body {
+    set instants {10e-9 14e-9 18e-9 22e-9 26e-9 30e-9 34e-9}
+    lassign [ladder 0.003 -0.004] times values
+    set one [measure::ripple $times $values $instants 2 4]
+    lassign [ladder -0.004 0.003] times values
+    set other [measure::ripple $times $values $instants 2 4]
+    list [near $one 0.004 1e-12] [near $other 0.004 1e-12]
+} -result {1 1}
+
+test ripple-short {too few decisions fail} -body {
+    lassign [ladder 0.003 -0.004] times values
+    measure::ripple $times $values {10e-9 14e-9 18e-9} 2 4
+} -returnCodes error -match glob -result {3 decisions, 6 needed}
+
+# windows of a table
+
+test window-known {rows inside the window, named columns} -body {
+    set path [makeFile {} window.txt]
+    measure::write_window $path [ramp_table] {v(b) v(a)} 0.5e-9 2e-9
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set text
+} -result {time v(b) v(a)
+1e-9 1 1
+2e-9 1 2
+}
+
+test window-missing-column {an absent column fails} -body {
+    measure::write_window [makeFile {} window.txt] [ramp_table] {v(c)} 0 2e-9
+} -returnCodes error -match glob -result {no column v(c)*}
+
+test window-outside {a window past the record fails} -body {
+    measure::write_window [makeFile {} window.txt] [ramp_table] {v(a)} 1e-9 3e-9
+} -returnCodes error -match glob -result {*outside the record*}
+
+test window-empty {a reversed window fails} -body {
+    measure::write_window [makeFile {} window.txt] [ramp_table] {v(a)} 2e-9 1e-9
+} -returnCodes error -match glob -result {empty window*}
+
 # codes
 
 test code-order {the first bit is the most significant} -body {
@@ -224,10 +292,19 @@ proc write_record {path names rows} {
     close $channel
 }
 
+# a latch clock with edges every period from 20 ns, sampled every 25 ps
+proc clock_at {t period} {
+    set first 20e-9
+    set phase [expr {$t - $first - $period * floor(($t - $first) / $period)}]
+    if {$t >= $first && $phase < 25e-12} {
+        return 0.0
+    }
+    expr {$t >= $first - 1e-15 && $phase < 0.5 * $period ? 1.8 : 0.0}
+}
+
 # a converter record: clock edges every 4 ns from 20 ns, each code out on
 # DOUT from 6.2 ns to 10.2 ns after its decision
-proc converter_rows {cycles code_of extra} {
-    set period 4e-9
+proc converter_rows {cycles code_of extra {period 4e-9} {delay 6.2e-9}} {
     set first 20e-9
     set rows {}
     set stop [expr {$first + ($cycles + 2) * $period}]
@@ -236,12 +313,8 @@ proc converter_rows {cycles code_of extra} {
         if {$t > $stop} {
             break
         }
-        set phase [expr {$t - $first - $period * floor(($t - $first) / $period)}]
-        set clock [expr {$t >= $first - 1e-15 && $phase < 2e-9 ? 1.8 : 0.0}]
-        if {$t >= $first && $phase < 25e-12} {
-            set clock 0.0
-        }
-        set decision [expr {int(floor(($t - $first - 6.2e-9) / $period))}]
+        set clock [clock_at $t $period]
+        set decision [expr {int(floor(($t - $first - $delay) / $period))}]
         set code [expr {$decision >= 0 && $decision < $cycles ? [{*}$code_of $decision] : 0}]
         set row [list $t 1.8 $clock]
         foreach bit {3 2 1 0} {
@@ -282,6 +355,36 @@ test sine-script {ripple, tap error, missing code and power of a known record} -
 tap_error_mv = 2.5
 missing_codes = 1
 power_mw = 4.5}}
+
+proc no_extra {t} {
+    list
+}
+
+test sine300-script {a missing code at 300 MS/s} -body {
+    set folder [makeDirectory sine300]
+    set period [expr {10e-9 / 3}]
+    write_record [file join $folder sine300.txt] \
+        {time v(vsup) v(xdut.clkc) v(dout3) v(dout2) v(dout1) v(dout0)} \
+        [converter_rows 136 sine_code no_extra $period [expr {1.55 * $period}]]
+    run_script sine300 $folder
+} -result {0 {missing_codes = 1}}
+
+test sine300-script-rate {a record at 250 MS/s fails} -body {
+    set folder [makeDirectory sine300_slow]
+    write_record [file join $folder sine300.txt] \
+        {time v(vsup) v(xdut.clkc) v(dout3) v(dout2) v(dout1) v(dout0)} \
+        [converter_rows 136 sine_code no_extra]
+    run_script sine300 $folder
+} -match glob -result {1 {*4.000 ns apart, not at 300 MS/s*}}
+
+test sine300-script-short {a record that stops early fails} -body {
+    set folder [makeDirectory sine300_short]
+    set period [expr {10e-9 / 3}]
+    write_record [file join $folder sine300.txt] \
+        {time v(vsup) v(xdut.clkc) v(dout3) v(dout2) v(dout1) v(dout0)} \
+        [converter_rows 100 sine_code no_extra $period [expr {1.55 * $period}]]
+    run_script sine300 $folder
+} -match glob -result {1 {*decisions, 136 needed*}}
 
 proc convert_code {decision} {
     # decisions from 152 ns hold mid-code levels, code k at decisions 2k and 2k+1
@@ -355,6 +458,63 @@ test offset-script-garbled {a garbled decision fails} -body {
     set folder [makeDirectory garbled]
     file copy -force [file join $cases search_garbled.txt] [file join $folder offset_search.txt]
     lindex [run_script offset $folder] 0
+} -result 1
+
+# Two ladders on a 250 MS/s clock, settled at 1.2 V from 10 ns. The gated
+# one moves by +1 and -0.5 mV over the 32 measured samples (52 to 180 ns),
+# the bypassed one by -4 and +3 mV, and both by 10 mV outside them.
+proc bypass_rows {bypassed_of} {
+    set rows {}
+    for {set i 0} {$i * 25e-12 <= 182e-9} {incr i} {
+        set t [expr {$i * 25e-12}]
+        set gated [expr {$t < 10e-9 ? 1.19 : 1.2}]
+        set bypassed $gated
+        foreach {time gated_step bypassed_step} {40e-9 0.01 0.01 60e-9 0 -0.004 100e-9 0.001 0
+                120e-9 0 0.003 150e-9 -0.0005 0 181e-9 0.01 0.01} {
+            if {abs($t - $time) < 1e-12} {
+                set gated [expr {$gated + $gated_step}]
+                set bypassed [expr {$bypassed + [{*}$bypassed_of $bypassed_step]}]
+            }
+        }
+        lappend rows [list $t 1.8 [clock_at $t 4e-9] $gated 1.19 $bypassed $bypassed]
+    }
+    return $rows
+}
+
+proc bypass_record {folder bypassed_of} {
+    write_record [file join $folder bypass.txt] \
+        {time v(vsup) v(xgated.xcore.clkc) v(xgated.xcore.l8) v(xgated.xcore.t8) v(xbypassed.xcore.l8) v(xbypassed.xcore.t8)} \
+        [bypass_rows $bypassed_of]
+}
+
+proc as_is {step} {
+    return $step
+}
+
+proc flat {step} {
+    return 0
+}
+
+test bypass-script {ripples of both ladders and their ratio} -body {
+    set folder [makeDirectory bypass]
+    bypass_record $folder as_is
+    lassign [run_script bypass $folder] status output
+    set window [measure::read_table [file join $folder tap8.txt]]
+    set times [measure::column $window time]
+    list $status $output [dict keys $window] [near [lindex $times 0] 52.025e-9 1e-12] \
+        [near [lindex $times end] 180e-9 1e-12] [llength [measure::column $window v(xbypassed.xcore.t8)]]
+} -result {0 {ripple_gated_mv = 1
+ripple_bypassed_mv = 4
+ripple_ratio = 0.25} {time v(xgated.xcore.clkc) v(xgated.xcore.l8) v(xgated.xcore.t8) v(xbypassed.xcore.l8) v(xbypassed.xcore.t8)} 1 1 5120}
+
+test bypass-script-flat {a bypassed ladder without ripple fails} -body {
+    set folder [makeDirectory bypass_flat]
+    bypass_record $folder flat
+    run_script bypass $folder
+} -match glob -result {1 {*no ripple on the bypassed ladder*}}
+
+test bypass-script-missing {a run without its record fails} -body {
+    lindex [run_script bypass [makeDirectory bypass_empty]] 0
 } -result 1
 
 # spread across mismatch samples
