@@ -370,3 +370,99 @@ Wiring capacitance
      - 8.5
 
 Most of the capacitance at each T_k belongs to the tap capacitor itself, between its poly fingers and its VSSA source and drain strips. A scratch Magic extraction of the capacitor cell alone gives 16.2 fF of it. The remaining 3.6 fF is the gate's comparator-side wiring and the 14.5 um of metal2 from the gate to the top edge of the core. The route from the top edge to the preamp lies outside the core and is not in the extraction.
+
+Stretch benches
+---------------
+
+``sine300`` runs the analog core at 300 MS/s. Its input is a full-scale sine at 63/128 of the sample rate (147.66 MHz) from 50 ohm, with 8 settling and 128 measured samples, and it prints missing_codes for the row missing_codes_300. The encoder runs as its RTL through d_cosim, as in ``ramp``, because missing codes rest on the encoder's function and not on its cells. The deck has its own clock and reset lines with a period of 10/3 ns, and ``scripts/sine300.tcl`` fails if the decisions are not 300 MS/s apart.
+
+``bypass`` runs two analog cores on the sine bench's 123.05 MHz input. In one of them each ladder tap L1 to L15 is shorted to its comparator-side tap T1 to T15 by a 1 by 1 um kit metal1 resistor (sky130_fd_pr__res_generic_m1), which is 0.13 ohm at tt and 0.08 to 0.20 ohm over the corners. Each core has its own supply, ground, reference and input routes and its own bias current, and its THERM, CLKD and RSTD pins carry the encoder's pin capacitance as in ``ramp``. The cores share only the ideal sources, the clock and reset buffers and the bench ground. ``scripts/bypass.tcl`` reads the tap-8 ladder-side ripple of each core as ``sine`` reads ladder_ripple_mv, over 8 settling and 32 measured samples. It prints ripple_gated_mv, ripple_bypassed_mv and their ratio ripple_ratio, and writes L8 and T8 of both cores with the gated core's latch clock over the measured samples to ``tap8.txt`` in its run folder.
+
+The shared parts of the benches are in ``tb/``:
+
+=====================  ==========================================================================
+File                   Contents
+=====================  ==========================================================================
+feeds.spice            supplies, grounds, IBIAS, the 50 ohm input and the reference routes
+clock.spice            the 250 MS/s clock and reset through kit buffers
+loads.spice            the DOUT flip-flops
+harness.spice          the three files above, for every converter bench at 250 MS/s
+encoder_pins.spice     the encoder's pin capacitance on THERM, CLKD and RSTD (``ramp``, ``sine300``, ``bypass``)
+encoder_cosim.spice    the encoder RTL through d_cosim with its bridges (``ramp``, ``sine300``)
+=====================  ==========================================================================
+
+Clock period as a harness parameter
+   A .param for the clock period in the harness, 4 ns by default and 10/3 ns in ``sine300``, changed the time points of the other benches although the values were the same. The substituted pulse values differ from the literals in the last bit, so ``ramp`` at tt took 16,782 points against 16,779 and its record differed from the tenth digit on, with the same DNL and INL. The harness is now split into three files, and ``sine300`` includes the feeds and the loads with its own clock lines. The netlists that ``signoff`` writes for ``sine`` and ``convert`` are unchanged, and ``ramp`` with the shared encoder files gives the same record, byte for byte, as before the split.
+
+Codes at marginal decisions in sine300
+   The codes at a few of the 128 decisions change by one code with the maximum step. At 20 ps the codes come closest to the ideal codes (5 of 128 differ) when the input is taken 110 ps before each rising edge of the latch clock. At that instant every decision that changed lies within 2 mV of a transition level, which the full-scale input crosses in 7 ps, so any change of the time points can move it. Missing codes stay at 0 at every step. The deck takes the largest step tried, 2 ns, as ``ramp`` and ``convert`` do. Above about 1.6 ns the clock's breakpoints bind instead.
+
+   The runs were made at tt with ``signoff sim signoff/littap.toml sine300 --corner tt`` on copies of the deck that differ only in the ``tran`` line. The runs at 40 and 200 ps used a first version of the deck that released RST_N 0.67 ns later.
+
+   ==============  ===========  =========  ==============  ==========================
+   Maximum step    Time points  Wall time  Missing codes   Decisions unlike 20 ps
+   ==============  ===========  =========  ==============  ==========================
+   20 ps           26,110       297 s      0
+   40 ps           14,901       198 s      0               6
+   100 ps          10,472       163 s      0               4
+   200 ps          9,472        161 s      0               4
+   500 ps          9,188        197 s      0               4
+   2 ns            9,163        156 s      0               4
+   ==============  ===========  =========  ==============  ==========================
+
+   Wall times on this shared machine vary by up to half between runs of one deck (``bypass`` at ff_cold took 197 s and 123 s), so the 500 ps run is not slower because of its step.
+
+Record length of bypass
+   Scratch runs of ``bypass`` at tt and ff_cold with the record lengthened to 572 ns (128 measured samples, as in ``sine``) gave the same ripples over their first 32 measured samples as the committed deck, and within 0.03% over all 128.
+
+   ========  ========  ==========  =============  =======
+   Corner    Samples   gated (mV)  bypassed (mV)  ratio
+   ========  ========  ==========  =============  =======
+   tt        32        0.8224      4.4909         0.1831
+   tt        128       0.8224      4.4924         0.1831
+   ff_cold   32        1.0079      4.5283         0.2226
+   ff_cold   128       1.0079      4.5283         0.2226
+   ========  ========  ==========  =============  =======
+
+   The 572 ns runs took 16,932 points in 531 s at tt and 17,620 points in 320 s at ff_cold, with other work on the machine.
+
+   The gated ripple at tt agrees with ladder_ripple_mv of ``sine`` (0.81 mV). The shorted ladder's 4.49 mV is higher than the 2.52 mV of the scratch run in the design review, which was made with the first preamp pair. That pair fed 1/1.74 as much current into the tap as the present 28/0.3 pair.
+
+Kit metal resistor model
+   ngspice ignores the tref parameter of sky130_fd_pr__res_generic_m1 with a warning, so the resistor's temperature coefficients are taken from 27 C rather than 30 C. For a 0.13 ohm short this does not matter.
+
+Figures
+~~~~~~~
+
+Each figure below is from ``signoff sim signoff/littap.toml BENCH --corner CORNER`` on the committed decks, with the extracted reference core and the schematic comparators, bias and clock driver. Each run had one thread, with at most one other run of these benches beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Figures
+     - Time points
+     - Wall time
+   * - sine300
+     - tt
+     - missing_codes 0
+     - 9,163
+     - 162 s
+   * - sine300
+     - ff_cold
+     - missing_codes 0
+     - 9,573
+     - 237 s
+   * - bypass
+     - tt
+     - ripple_gated_mv 0.822, ripple_bypassed_mv 4.491, ripple_ratio 0.183
+     - 5,493
+     - 111 s
+   * - bypass
+     - ff_cold
+     - ripple_gated_mv 1.008, ripple_bypassed_mv 4.528, ripple_ratio 0.223
+     - 5,700
+     - 123 s
+
+The CPU time of each run is within 2 s of its wall time. The other three corners were not run here. Each of these runs takes about a third of the 12.0 minutes of ``sine`` at ff_cold in CI or less, so neither bench should lengthen the CI run, whose longest run is that of ``sine``.

@@ -5,8 +5,8 @@ littap bypass: full-scale 123.05 MHz input on two analog cores, one with its gat
 .include clock.spice
 .param clock_start=20n
 
-* one core as harness.spice feeds the macro, with its encoder pins
-.subckt fed_core vin_source vdda_source vddd_source vrefp_source vrefn_source vsup CLK RST_N
+* one core with the routes of feeds.spice and its encoder pins
+.subckt fed_core vin_source vdda_source vddd_source vrefp_source vrefn_source CLK RST_N
 rdda vdda_source VDDA 0.5
 rddd vddd_source VDDD 0.5
 rssa VSSA 0 0.5
@@ -37,8 +37,8 @@ vrefn vrefn_source 0 0.9
 * 63 cycles in 128 samples; the taps are read at mid-scale before the clock starts
 vin vin_source 0 sin(1.2 0.3 123.046875meg 20n)
 
-xgated vin_source vdda_source vddd_source vrefp_source vrefn_source vsup CLK RST_N fed_core
-xbypassed vin_source vdda_source vddd_source vrefp_source vrefn_source vsup CLK RST_N fed_core
+xgated vin_source vdda_source vddd_source vrefp_source vrefn_source CLK RST_N fed_core
+xbypassed vin_source vdda_source vddd_source vrefp_source vrefn_source CLK RST_N fed_core
 
 * gate bypass
 * No ideal element may join two blocks of the macro, so each tap is shorted by a square of kit metal1,
