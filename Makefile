@@ -5,7 +5,7 @@ ENCODER_DIR := build/encoder
 LAYOUT_DIR := build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: encoder cosim layout picture lock clean test sine signoff crossings mismatch-ramp
+.PHONY: encoder cosim layout picture lock clean test sine logic signoff crossings mismatch-ramp
 .DELETE_ON_ERROR:
 
 encoder: $(ENCODER_DIR)/encoder.spice
@@ -54,6 +54,11 @@ test:
 sine: encoder cosim layout
 	signoff sim signoff/littap.toml sine --corner tt
 
+# the logic bench outside signoff, into build/logic
+logic: encoder
+	mkdir -p build/logic
+	SIGNOFF_DIR=build/logic tclsh scripts/logic.tcl
+
 # every configuration; SIGNOFF OPEN passes, SIGNOFF FAIL stops the build
 signoff: encoder cosim layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -77,4 +82,4 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 clean:
-	rm -rf $(ENCODER_DIR) $(LAYOUT_DIR)
+	rm -rf $(ENCODER_DIR) $(LAYOUT_DIR) build/logic

@@ -194,6 +194,12 @@ Power-domain cells in the netlist
 No supply ports
    ``write_cdl`` wrote no supply ports until VDDD and VSS were created as special nets with ports before the power pins were connected.
 
+Logic bench
+   The self-checking bench (``tb/encoder_tb.sv``, Verilator) drives THERM 1 ns after each rising edge and compares DOUT ahead of every rising edge with a reference pipeline of its own. Its reference counts the positions where two of the three comparators around each agree, using ``$countones`` rather than the RTL's gate expression. It runs every thermometer code with each single bubble and sparkle, a reset asserted between edges in mid-run, and 200,000 seeded cycles of random words and single-error thermometer codes. A single error next to the top of the thermometer may move the code by one, and further away it must vanish, which the bench checks of its reference too. In ``signoff sim signoff/littap.toml logic --corner tt`` it made 200,238 checks with no failure, and with the planted vote fault it reported 15,496 failures. Verilator's ``-Wall`` flags ordinary testbench style (initialised counters, blocking assignments in clocked checks), so the bench compiles with the default warnings.
+
+Unknown outputs after reset
+   The Icarus reset test starts with every register unknown, drives random THERM words, asserts RST_N between edges in mid-run and checks DOUT (and, in the RTL, both register ranks) for unknown bits on every clock edge and output change from then on. It runs on the RTL and on the kit-cell netlist with the kit's functional cell models. With the check armed from time zero it reports the unknown DOUT before the first falling edges, which shows that it sees them. The whole logic bench took 12 s of CPU time.
+
 Simulation
 ----------
 

@@ -389,6 +389,29 @@ proc measure::power {table currents start stop} {
     return $total
 }
 
+# counts printed by a logic simulation as "name = integer", each exactly once
+proc measure::read_log {path names} {
+    if {![file readable $path]} {
+        error "no log $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set found {}
+    foreach name $names {
+        set matches [lsearch -all -inline -regexp $lines "^$name\\s*="]
+        if {[llength $matches] != 1} {
+            error "$path: [llength $matches] lines give $name, one is expected"
+        }
+        set value [string trim [lindex [split [lindex $matches 0] =] 1]]
+        if {![string is integer -strict $value] || $value < 0} {
+            error "$path: '$value' is not a count for $name"
+        }
+        dict set found $name $value
+    }
+    return $found
+}
+
 proc measure::report {name value} {
     puts [format "%s = %.6g" $name $value]
 }

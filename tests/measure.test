@@ -497,6 +497,32 @@ test sndr-flat {a constant record fails} -body {
     measure::sndr [lrepeat 128 1.0] 3
 } -returnCodes error -match glob -result {*no signal*}
 
+proc write_log {name text} {
+    set path [makeFile $text $name]
+    return $path
+}
+
+test log-counts {counts read by name, in either order} -body {
+    set path [write_log good.log "start\nfailures = 3\nchecks = 120\n- done"]
+    list [measure::read_log $path {checks failures}] [measure::read_log $path {failures checks}]
+} -result {{checks 120 failures 3} {failures 3 checks 120}}
+
+test log-missing-line {a count that was never printed fails} -body {
+    measure::read_log [write_log short.log "checks = 120\n"] {checks failures}
+} -returnCodes error -match glob -result {*0 lines give failures*}
+
+test log-twice {a count printed twice fails} -body {
+    measure::read_log [write_log twice.log "failures = 0\nfailures = 2\n"] failures
+} -returnCodes error -match glob -result {*2 lines give failures*}
+
+test log-garbled {a count that is not a whole number fails} -body {
+    measure::read_log [write_log garbled.log "unknown_outputs = x1\n"] unknown_outputs
+} -returnCodes error -match glob -result {*'x1' is not a count*}
+
+test log-no-file {a missing log fails} -body {
+    measure::read_log /nonexistent/run.log failures
+} -returnCodes error -match glob -result {*no log*}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
