@@ -300,31 +300,24 @@ proc measure::threshold {steps resolution} {
     return [expr {0.5 * ($low + $high)}]
 }
 
-# Signal to noise and distortion of a coherent record, from its DFT. Every
-# bin from 1 to N/2 other than the signal's counts as noise or distortion.
-proc measure::sndr {values cycles} {
+# power of each DFT bin from 0 to N/2 of a real record
+proc measure::spectrum {values} {
     set count [llength $values]
     if {$count < 16} {
         error "a spectrum needs 16 samples or more, not $count"
     }
-    if {![string is integer -strict $cycles] || $cycles < 1 || 2 * $cycles >= $count} {
-        error "the signal must lie between bin 1 and bin [expr {$count / 2 - 1}], not at '$cycles'"
-    }
-    set energy 0.0
     foreach value $values {
         if {![string is double -strict $value]} {
             error "'$value' is not a number"
         }
-        set energy [expr {$energy + $value ** 2}]
     }
     set angle [expr {2 * acos(-1) / $count}]
     for {set n 0} {$n < $count} {incr n} {
         lappend cosines [expr {cos($angle * $n)}]
         lappend sines [expr {sin($angle * $n)}]
     }
-    set signal 0.0
-    set rest 0.0
-    for {set bin 1} {2 * $bin <= $count} {incr bin} {
+    set powers {}
+    for {set bin 0} {2 * $bin <= $count} {incr bin} {
         set real 0.0
         set imaginary 0.0
         set index 0
@@ -334,14 +327,31 @@ proc measure::sndr {values cycles} {
             set index [expr {($index + $bin) % $count}]
         }
         set power [expr {$real ** 2 + $imaginary ** 2}]
-        if {2 * $bin == $count} {
-            set power [expr {$power / 2.0}]
+        if {$bin > 0 && 2 * $bin < $count} {
+            set power [expr {2.0 * $power}]
         }
-        if {$bin == $cycles} {
-            set signal $power
-        } else {
-            set rest [expr {$rest + $power}]
-        }
+        lappend powers $power
+    }
+    return $powers
+}
+
+# Signal to noise and distortion of a coherent record. Every bin from 1 to
+# N/2 other than the signal's counts as noise or distortion.
+proc measure::sndr {values cycles} {
+    set powers [spectrum $values]
+    set count [llength $values]
+    if {![string is integer -strict $cycles] || $cycles < 1 || 2 * $cycles >= $count} {
+        error "the signal must lie between bin 1 and bin [expr {$count / 2 - 1}], not at '$cycles'"
+    }
+    set signal [lindex $powers $cycles]
+    set total 0.0
+    foreach power [lrange $powers 1 end] {
+        set total [expr {$total + $power}]
+    }
+    set rest [expr {$total - $signal}]
+    set energy 0.0
+    foreach value $values {
+        set energy [expr {$energy + $value ** 2}]
     }
     if {$signal <= 1e-12 * $count * $energy} {
         error "the record holds no signal at bin $cycles"

@@ -637,6 +637,16 @@ test sndr-offset-free {a constant added to every sample changes nothing} -body {
     near [measure::sndr [lmap value [tones 128 {63 1.0 20 0.05}] {expr {$value + 7.5}}] 63] 26.0206 1e-3
 } -result 1
 
+test spectrum-parseval {the bins hold the record's energy} -body {
+    set values [tones 64 {3 1.0 32 0.25}]
+    set sum 0.0
+    foreach power [measure::spectrum $values] {
+        set sum [expr {$sum + $power}]
+    }
+    # N squared times the mean square: 4096 x (0.5 + 0.0625 sin^2(9.6))
+    near [expr {$sum / 4096}] [expr {0.5 + 0.0625 * sin(9.6) ** 2}] 1e-9
+} -result 1
+
 test sndr-bad-bin {a signal bin beyond half the record fails} -body {
     measure::sndr [tones 128 {63 1.0}] 64
 } -returnCodes error -match glob -result {*between bin 1 and bin 63*}
