@@ -5,7 +5,7 @@ ENCODER_DIR := build/encoder
 LAYOUT_DIR := build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: encoder cosim layout picture lock clean test sine logic signoff crossings mismatch-ramp
+.PHONY: encoder cosim layout picture datasheet lock clean test sine logic signoff crossings mismatch-ramp
 .DELETE_ON_ERROR:
 
 encoder: $(ENCODER_DIR)/encoder.spice
@@ -50,9 +50,14 @@ CONFIGS := $(filter-out signoff/corners.toml %.limits.toml,$(wildcard signoff/*.
 
 test:
 	tclsh tests/measure.test
+	tclsh tests/datasheet.test
 
 sine: encoder cosim layout
 	signoff sim signoff/littap.toml sine --corner tt
+
+# datasheet tables and plots from the last sign-off run of littap
+datasheet:
+	tclsh scripts/datasheet.tcl build/signoff/littap doc
 
 # the logic bench outside signoff, into build/logic
 logic: encoder
