@@ -1,11 +1,12 @@
 PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 
 ENCODER_DIR := build/encoder
 LAYOUT_DIR := build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: encoder cosim layout picture lock clean test sine signoff crossings mismatch-ramp
+.PHONY: encoder cosim layout picture lock clean test sine signoff crossings mismatch-ramp flow
 .DELETE_ON_ERROR:
 
 encoder: $(ENCODER_DIR)/encoder.spice
@@ -46,6 +47,10 @@ $(ENCODER_DIR)/encoder.vvp: rtl/encoder.sv
 	printf '`timescale 1ps/1ps\n' > $(ENCODER_DIR)/timescale.v
 	iverilog -g2012 -o $@ $(ENCODER_DIR)/timescale.v rtl/encoder.sv
 
+# encoder through the stock OpenROAD flow, outside sign-off
+flow:
+	tclsh flow/run.tcl build/flow
+
 CONFIGS := $(filter-out signoff/corners.toml %.limits.toml,$(wildcard signoff/*.toml))
 
 test:
@@ -77,4 +82,4 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 clean:
-	rm -rf $(ENCODER_DIR) $(LAYOUT_DIR)
+	rm -rf $(ENCODER_DIR) $(LAYOUT_DIR) build/flow

@@ -194,6 +194,75 @@ Power-domain cells in the netlist
 No supply ports
    ``write_cdl`` wrote no supply ports until VDDD and VSS were created as special nets with ports before the power pins were connected.
 
+Encoder flow
+------------
+
+``flow/run.tcl`` takes ``rtl/encoder.sv`` through the stock OpenROAD-flow-scripts flow on sky130hd, with ``flow/config.mk``, ``flow/constraint.sdc`` and the hook ``flow/post_cts.tcl``. It works in the folder it is given, or in ``$SIGNOFF_DIR`` as the command bench ``flow``, and ``make flow`` runs it into build/flow. After routing it opens the final database in OpenROAD with the parasitics that the flow extracted (the platform's one RCX rule set, used at both corners), reads the project's SDC again and takes the worst setup and hold slack over both corners. The route violations are the detailed router's count, which must agree with the router's metric, and the antenna violations are the count from ``check_antennas``.
+
+The slow corner is ``ss_n40C_1v60`` and the fast corner ``ff_n40C_1v95``, each with the 5% derate on cell and net delays. The cold slow Liberty is the slower of the two at 1.60 V for this logic. The worst path of the Yosys netlist in build/encoder takes 8.0 ns after its clock edge there, against 6.9 ns in ``ss_100C_1v60``, and the transistor models agree (see the last entry). The repair after the clock tree runs in ``post_cts.tcl`` once the SDC has been read again, because the port budgets count from the registers' mean clock arrival, which exists only after the tree is built. The synthesised netlist has no conb_1, so no placement padding is needed for it.
+
+The port budgets are taken against CLKD, which is the encoder's clock in the converter. The clock-driver and THERM figures come from scratch runs of ``convert`` at ss_hot, ss_cold and ff_cold that also saved CLK, CLKD, CLKC and THERM.
+
+=======  ===========================================  =========================================================
+Port     Budget                                       Basis
+=======  ===========================================  =========================================================
+THERM    valid at most 1.2 ns after the rising edge   the architecture's budget, over 0.61 ns for a 1 mV decision
+THERM    changes at least 0.15 ns after the edge      0.18 ns, the earliest THERM edge in convert at ff_cold
+THERM    edge up to 0.5 ns                            0.12 ns from the SR latch, plus about 200 um of route
+RST_N    released 0 to 1.0 ns after the rising edge   near the rising edge, as in the benches
+DOUT     0.85 ns before the next rising edge          dfxtp_1 setup of 0.46 ns plus the clock driver's 0.39 ns
+DOUT     load 1.8 fF                                  one dfxtp_1 D pin
+CLK      edge 0.08 to 0.13 ns                         CLKD at ff_cold and ss_cold
+=======  ===========================================  =========================================================
+
+``signoff sim signoff/littap.toml flow --corner tt`` gives the figures below (routed with parasitics, 5% derate). The run took 67 s of wall time and 88 s of CPU time, with two cores allowed.
+
+==============================  ==========================  ========
+Figure                          Value                       Limit
+==============================  ==========================  ========
+setup_slack_ns                  -2.435 (slow corner)        0
+hold_slack_ns                   0.402 (fast corner)         0
+route_violations                0                           0
+antenna_violations              0                           0
+cells, without fill and taps    245
+cell area                       2177 um2
+die                             68.2 by 68.2 um
+==============================  ==========================  ========
+
+The worst slack of each group of paths, from the same routed design, is below.
+
+================================  ============  ============
+Paths                             Slow (ns)     Fast (ns)
+================================  ============  ============
+THERM to capture rank, setup      -0.088        0.492
+capture rank to DOUT rank, setup  -2.435        2.260
+capture rank to DOUT rank, hold   1.307         0.402
+DOUT rank to DOUT, setup          -0.047        0.798
+RST_N recovery                    1.050         0.947
+================================  ============  ============
+
+Ones count through a chain of full adders
+   The stock flow maps additions to the kit's full adders, and the ones count became a chain of fa_2 cells of about 1 ns each at the slow corner. Setup slack was -6.01 ns. ``ADDER_MAP_FILE`` is now empty, so abc maps the count as gates. ``SWAP_ARITH_OPERATORS`` then sends the logic through abc9, which maps it faster. The flow stops in synth_odb unless ``OPENROAD_HIERARCHICAL`` is set with it.
+
+Setup unmet by 2.4 ns
+   The vote and the ones count of 15 bits must settle in one 4 ns cycle between the two falling-edge ranks. In the kept run the worst path, from captured[9] to DOUT[2], has 1.06 ns of clock-to-output in dfrtn_1, twelve cells of logic taking 4.89 ns, and 0.45 ns of setup. The half cycles on either side have nothing to lend, since THERM and DOUT miss too. A lower delay target for abc (``ABC_CLOCK_PERIOD_IN_PS``) changed nothing, because the flow's abc scripts carry no delay target. The attempts are below, each a whole run of ``flow/run.tcl`` with the constraints above.
+
+   =======  =====================================  ================  =======
+   Attempt  Mapping                                Setup slack (ns)  Cells
+   =======  =====================================  ================  =======
+   1        stock, with the kit's full adders      -6.014            97
+   2        no adders, abc                         -3.001            243
+   3        no adders, abc9 (kept)                 -2.435            245
+   =======  =====================================  ================  =======
+
+   With ``ss_100C_1v60`` as the slow corner the kept flow gives -1.54 ns. The row stays unmet. Closing it needs a change to ``rtl/encoder.sv``, for example a pipeline rank between the vote and the count, which adds a cycle of latency, or an encoder of the voted code's 1-to-0 edge through a tree of ORs, which gives a different code where bubbles survive the vote.
+
+THERM and DOUT budgets short by under 0.1 ns
+   At the slow corner THERM reaches its register with -0.088 ns, because its port buffer takes 0.4 ns with the 0.5 ns edge and dfrtn_1 needs 0.45 ns of setup. DOUT leaves with -0.047 ns. Both misses come with the cold slow corner, and in ``ss_100C_1v60`` they were -0.007 and +0.049 ns (with a DOUT budget of 0.75 ns for the setup there). They are not mended, because the count decides the row. The THERM edge and route can be measured once the comparator row is drawn.
+
+Slow Liberty against the transistors
+   A scratch deck of the kit-cell encoder (build/encoder), clocked through the clock driver's cells at 10 ns and stepped through 13 code changes, had the inputs of the DOUT rank settled at most 2.98 ns after CLKD fell at ss_hot, 3.52 ns at ss_cold and 1.94 ns at tt. OpenSTA gives the same netlist's worst path, without wires, 6.9 ns in ``ss_100C_1v60``, 8.0 ns in ``ss_n40C_1v60`` and 3.3 ns in ``tt_025C_1v80``. The steps need not excite the worst path, so the settling times are not bounds. The ratio of Liberty to simulation is 2.3 at both slow corners and 1.7 at tt, so part of the miss lies in the slow Liberty's margin over the models that the benches use. ``convert`` at ss_hot and ss_cold decodes every code with this netlist.
+
 Simulation
 ----------
 
