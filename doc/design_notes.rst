@@ -195,7 +195,7 @@ No supply ports
    ``write_cdl`` wrote no supply ports until VDDD and VSS were created as special nets with ports before the power pins were connected.
 
 Logic bench
-   The self-checking bench (``tb/encoder_tb.sv``, Verilator) drives THERM 1 ns after each rising edge and compares DOUT ahead of every rising edge with a reference pipeline of its own. Its reference counts the positions where two of the three comparators around each agree, using ``$countones`` rather than the RTL's gate expression. It runs every thermometer code with each single bubble and sparkle, a reset asserted between edges in mid-run, and 200,000 seeded cycles of random words and single-error thermometer codes. A single error next to the top of the thermometer may move the code by one, and further away it must vanish, which the bench checks of its reference too. In ``signoff sim signoff/littap.toml logic --corner tt`` it made 200,238 checks with no failure, and with the planted vote fault it reported 15,496 failures. Verilator's ``-Wall`` flags ordinary testbench style (initialised counters, blocking assignments in clocked checks), so the bench compiles with the default warnings.
+   The self-checking bench (``tb/encoder_tb.sv``, Verilator) drives THERM 1 ns after each rising edge and compares DOUT ahead of every rising edge with a reference pipeline of its own. Its reference takes the vote of each comparator with ``$countones`` over the three around it, rather than the RTL's gate expression, and finds the code by halving an interval in a loop, where the RTL indexes the votes by the upper code bits. It runs every thermometer code with each single bubble and sparkle, a reset asserted between edges in mid-run, and 200,000 seeded cycles of random words and single-error thermometer codes. A single error next to the top of the thermometer may move the code by one, and further away it must vanish, which the bench checks of its reference too. In ``signoff sim signoff/littap.toml logic --corner tt`` it made 200,238 checks with no failure. Verilator's ``-Wall`` flags ordinary testbench style (initialised counters, blocking assignments in clocked checks), so the bench compiles with the default warnings.
 
 Unknown outputs after reset
    The Icarus reset test starts with every register unknown, drives random THERM words, asserts RST_N between edges in mid-run and checks DOUT (and, in the RTL, both register ranks) for unknown bits on every clock edge and output change from then on. It runs on the RTL and on the kit-cell netlist with the kit's functional cell models. With the check armed from time zero it reports the unknown DOUT before the first falling edges, which shows that it sees them. The whole logic bench took 12 s of CPU time.
@@ -221,36 +221,26 @@ DOUT     load 1.8 fF                                  one dfxtp_1 D pin
 CLK      edge 0.08 to 0.13 ns                         CLKD at ff_cold and ss_cold
 =======  ===========================================  =========================================================
 
-``signoff sim signoff/littap.toml flow --corner tt`` gives the figures below (routed with parasitics, 5% derate). The run took 67 s of wall time and 88 s of CPU time, with two cores allowed.
+``make flow`` on the binary-search encoder gives the figures below (routed with parasitics, 5% derate, stock mapping). It took about 65 s of CPU time.
 
 ==============================  ==========================  ========
 Figure                          Value                       Limit
 ==============================  ==========================  ========
-setup_slack_ns                  -2.435 (slow corner)        0
-hold_slack_ns                   0.402 (fast corner)         0
+setup_slack_ns                  0.108 (slow corner)         0
+hold_slack_ns                   0.375 (fast corner)         0
 route_violations                0                           0
 antenna_violations              0                           0
-cells, without fill and taps    245
-cell area                       2177 um2
-die                             68.2 by 68.2 um
+cells, with fill and taps       69
+cell area                       858 um2
+die                             53.7 by 53.7 um
 ==============================  ==========================  ========
 
-The worst slack of each group of paths, from the same routed design, is below.
-
-================================  ============  ============
-Paths                             Slow (ns)     Fast (ns)
-================================  ============  ============
-THERM to capture rank, setup      -0.088        0.492
-capture rank to DOUT rank, setup  -2.435        2.260
-capture rank to DOUT rank, hold   1.307         0.402
-DOUT rank to DOUT, setup          -0.047        0.798
-RST_N recovery                    1.050         0.947
-================================  ============  ============
+The worst setup paths at the slow corner are DOUT[2] to its port (0.11 ns) and THERM[15] to the capture rank (0.17 ns), and the worst hold path is captured[8] to DOUT[3] at the fast corner (0.37 ns). The entries below record how the flow got there, first on the ones-count encoder.
 
 Ones count through a chain of full adders
    The stock flow maps additions to the kit's full adders, and the ones count became a chain of fa_2 cells of about 1 ns each at the slow corner. Setup slack was -6.01 ns. ``ADDER_MAP_FILE`` is now empty, so abc maps the count as gates. ``SWAP_ARITH_OPERATORS`` then sends the logic through abc9, which maps it faster. The flow stops in synth_odb unless ``OPENROAD_HIERARCHICAL`` is set with it.
 
-Setup unmet by 2.4 ns
+Ones count over the cycle by 2.4 ns
    The vote and the ones count of 15 bits must settle in one 4 ns cycle between the two falling-edge ranks. In the kept run the worst path, from captured[9] to DOUT[2], has 1.06 ns of clock-to-output in dfrtn_1, twelve cells of logic taking 4.89 ns, and 0.45 ns of setup. The half cycles on either side have nothing to lend, since THERM and DOUT miss too. A lower delay target for abc (``ABC_CLOCK_PERIOD_IN_PS``) changed nothing, because the flow's abc scripts carry no delay target. The attempts are below, each a whole run of ``flow/run.tcl`` with the constraints above.
 
    =======  =====================================  ================  =======
@@ -261,13 +251,16 @@ Setup unmet by 2.4 ns
    3        no adders, abc9 (kept)                 -2.435            245
    =======  =====================================  ================  =======
 
-   With ``ss_100C_1v60`` as the slow corner the kept flow gives -1.54 ns. The row stays unmet. Closing it needs a change to ``rtl/encoder.sv``, for example a pipeline rank between the vote and the count, which adds a cycle of latency, or an encoder of the voted code's 1-to-0 edge through a tree of ORs, which gives a different code where bubbles survive the vote.
+   With ``ss_100C_1v60`` as the slow corner that flow gave -1.54 ns. Closing the row needed a change to ``rtl/encoder.sv`` (next entries) rather than the mapping.
 
 THERM and DOUT budgets short by under 0.1 ns
-   At the slow corner THERM reaches its register with -0.088 ns, because its port buffer takes 0.4 ns with the 0.5 ns edge and dfrtn_1 needs 0.45 ns of setup. DOUT leaves with -0.047 ns. Both misses come with the cold slow corner, and in ``ss_100C_1v60`` they were -0.007 and +0.049 ns (with a DOUT budget of 0.75 ns for the setup there). They are not mended, because the count decides the row. The THERM edge and route can be measured once the comparator row is drawn.
+   At the slow corner THERM reached its register with -0.088 ns, because its port buffer took 0.4 ns with the 0.5 ns edge and dfrtn_1 needs 0.45 ns of setup. DOUT left with -0.047 ns. Both misses came with the cold slow corner, and in ``ss_100C_1v60`` they were -0.007 and +0.049 ns (with a DOUT budget of 0.75 ns for the setup there).
+
+Encoder as a binary search of the voted code
+   The ones count was replaced in ``rtl/encoder.sv`` by a binary search of the voted thermometer: DOUT[3] is vote 8, DOUT[2] is vote 12 or vote 4 as DOUT[3] selects, and so on down to DOUT[0]. It reads one vote per output bit through at most three multiplexer levels and keeps the latency of one and a half cycles. It gives the ones count's code wherever the vote leaves a clean thermometer, which a single bubble or sparkle always does, and differs only where two or more errors survive the vote. With the stock mapping (the adder settings above removed) the setup slack went from -2.435 ns to -0.083 ns, with THERM's port buffer left as the worst path. With ``DONT_BUFFER_PORTS`` set, each THERM and DOUT port drives or is driven by its one register pin directly, and the setup slack is 0.108 ns. The logic bench's reference was rewritten as the same search over its own vote, the planted fault was regenerated against the new RTL (2,732 failures with it applied), and the transistor benches run the new kit-cell netlist of 57 cells.
 
 Slow Liberty against the transistors
-   A scratch deck of the kit-cell encoder (build/encoder), clocked through the clock driver's cells at 10 ns and stepped through 13 code changes, had the inputs of the DOUT rank settled at most 2.98 ns after CLKD fell at ss_hot, 3.52 ns at ss_cold and 1.94 ns at tt. OpenSTA gives the same netlist's worst path, without wires, 6.9 ns in ``ss_100C_1v60``, 8.0 ns in ``ss_n40C_1v60`` and 3.3 ns in ``tt_025C_1v80``. The steps need not excite the worst path, so the settling times are not bounds. The ratio of Liberty to simulation is 2.3 at both slow corners and 1.7 at tt, so part of the miss lies in the slow Liberty's margin over the models that the benches use. ``convert`` at ss_hot and ss_cold decodes every code with this netlist.
+   A scratch deck of the kit-cell encoder (build/encoder), clocked through the clock driver's cells at 10 ns and stepped through 13 code changes, had the inputs of the DOUT rank settled at most 2.98 ns after CLKD fell at ss_hot, 3.52 ns at ss_cold and 1.94 ns at tt. OpenSTA gives the same netlist's worst path, without wires, 6.9 ns in ``ss_100C_1v60``, 8.0 ns in ``ss_n40C_1v60`` and 3.3 ns in ``tt_025C_1v80``. The steps need not excite the worst path, so the settling times are not bounds. The ratio of Liberty to simulation is 2.3 at both slow corners and 1.7 at tt, so part of the miss lies in the slow Liberty's margin over the models that the benches use. ``convert`` at ss_hot and ss_cold decoded every code with that ones-count netlist.
 
 Simulation
 ----------

@@ -9,13 +9,6 @@ export VERILOG_FILES = $(flow_dir)/../rtl/encoder.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(flow_dir)/constraint.sdc
 
-# mapping
-# The kit's full adders chain the ones count through eight adder delays at the slow corner,
-# so none are mapped. SWAP_ARITH_OPERATORS sends the logic through abc9, which maps it faster.
-export ADDER_MAP_FILE :=
-export SWAP_ARITH_OPERATORS = 1
-export OPENROAD_HIERARCHICAL = 1
-
 # slow and fast corners
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(kit_lib)/sky130_fd_sc_hd__ss_n40C_1v60.lib
@@ -23,6 +16,9 @@ export FAST_LIB_FILES = $(kit_lib)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan
+# A buffer on THERM costs 0.5 ns with the row's slow edge, more than the half cycle leaves, and
+# each THERM and DOUT pin has one register pin on it, so the ports go unbuffered.
+export DONT_BUFFER_PORTS = 1
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 

@@ -16,16 +16,20 @@ module encoder_tb;
     always #(PERIOD / 2) clk = ~clk;
 
     // reference
-    // Each output bit counts when two of the three comparators around it
-    // agree; below comparator 1 reads as one and above comparator 15 as zero.
+    // Each comparator's vote is one when two of the three around it agree;
+    // below comparator 1 reads as one and above comparator 15 as zero. The
+    // code then halves its interval on each vote, from the middle down.
     function automatic logic [3:0] expected_code(logic [15:1] word);
         logic [16:0] padded;
-        int          count;
+        logic [15:1] voted;
+        int          code;
         padded = {1'b0, word, 1'b1};
-        count = 0;
         for (int i = 1; i <= 15; i++)
-            if ($countones(padded[i+1 -: 3]) >= 2) count++;
-        return 4'(count);
+            voted[i] = $countones(padded[i+1 -: 3]) >= 2;
+        code = 0;
+        for (int step = 8; step >= 1; step /= 2)
+            if (voted[code + step]) code += step;
+        return 4'(code);
     endfunction
 
     function automatic logic [15:1] thermometer(int code);
