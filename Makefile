@@ -3,9 +3,10 @@ export PDK_ROOT
 
 ENCODER_DIR := build/encoder
 LAYOUT_DIR := build/layout
+MODEL_DIR := build/model
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: encoder cosim layout picture lock clean test sine signoff crossings mismatch-ramp
+.PHONY: encoder cosim layout model picture lock clean test sine signoff crossings mismatch-ramp
 .DELETE_ON_ERROR:
 
 encoder: $(ENCODER_DIR)/encoder.spice
@@ -46,16 +47,30 @@ $(ENCODER_DIR)/encoder.vvp: rtl/encoder.sv
 	printf '`timescale 1ps/1ps\n' > $(ENCODER_DIR)/timescale.v
 	iverilog -g2012 -o $@ $(ENCODER_DIR)/timescale.v rtl/encoder.sv
 
+# real-number model and its testbenches
+# The model reads VIN both on its changes and at the clock edges, which Verilator's SYNCASYNCNET
+# takes for a flip-flop with an asynchronous input.
+MODEL_BENCHES := model_search model_sine
+MODEL_SOURCES := model/littap.sv rtl/encoder.sv
+
+model: $(addprefix $(MODEL_DIR)/,$(MODEL_BENCHES))
+
+$(MODEL_DIR)/%: tb/%.sv $(MODEL_SOURCES)
+	mkdir -p $(MODEL_DIR)
+	verilator --binary --timing -Wall -Wno-SYNCASYNCNET --top-module $* -Mdir $(MODEL_DIR)/$*.build -o ../$* \
+		tb/$*.sv $(MODEL_SOURCES) > $(MODEL_DIR)/$*.log 2>&1 || { cat $(MODEL_DIR)/$*.log; exit 1; }
+
 CONFIGS := $(filter-out signoff/corners.toml %.limits.toml,$(wildcard signoff/*.toml))
 
-test:
+test: model
 	tclsh tests/measure.test
+	tclsh tests/model.test
 
 sine: encoder cosim layout
 	signoff sim signoff/littap.toml sine --corner tt
 
 # every configuration; SIGNOFF OPEN passes, SIGNOFF FAIL stops the build
-signoff: encoder cosim layout
+signoff: encoder cosim layout model
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # outside CI: block benches and convert at the crossings of the corner ranges
@@ -77,4 +92,4 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 clean:
-	rm -rf $(ENCODER_DIR) $(LAYOUT_DIR)
+	rm -rf $(ENCODER_DIR) $(LAYOUT_DIR) $(MODEL_DIR)

@@ -399,3 +399,23 @@ proc measure::run_dir {} {
     }
     return $::env(SIGNOFF_DIR)
 }
+
+# the value of largest magnitude, and its index from 1
+proc measure::worst {values} {
+    if {[llength $values] == 0} {
+        error "no values to choose from"
+    }
+    set found 0
+    set index 0
+    foreach value $values {
+        incr index
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+        if {$found == 0 || abs($value) > abs($largest)} {
+            set found $index
+            set largest $value
+        }
+    }
+    return [dict create index $found value $largest]
+}

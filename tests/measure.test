@@ -497,6 +497,27 @@ test sndr-flat {a constant record fails} -body {
     measure::sndr [lrepeat 128 1.0] 3
 } -returnCodes error -match glob -result {*no signal*}
 
+# worst of a set
+
+test worst-known {the largest magnitude and its index} -body {
+    set worst [measure::worst {0.02 -0.07 0.05}]
+    list [dict get $worst index] [dict get $worst value]
+} -result {2 -0.07}
+
+test worst-order {the same values in the other order} -body {
+    set worst [measure::worst {0.05 -0.07 0.02}]
+    set other [measure::worst {-0.07 0.05 0.02}]
+    list [dict get $worst index] [dict get $other index] [dict get $other value]
+} -result {2 1 -0.07}
+
+test worst-garbled {a garbled value fails} -body {
+    measure::worst {0.01 nan? 0.02}
+} -returnCodes error -match glob -result {*not a number}
+
+test worst-empty {no values fail} -body {
+    measure::worst {}
+} -returnCodes error -match glob -result {no values*}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
