@@ -4,9 +4,10 @@ export PDK_ROOT FLOW_HOME
 
 ENCODER_DIR := build/encoder
 LAYOUT_DIR := build/layout
+MODEL_DIR := build/model
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: encoder cosim layout picture datasheet lock clean test sine logic signoff crossings mismatch-ramp flow
+.PHONY: encoder cosim layout model picture datasheet lock clean test sine logic signoff crossings mismatch-ramp flow
 .DELETE_ON_ERROR:
 
 encoder: $(ENCODER_DIR)/encoder.spice
@@ -51,11 +52,25 @@ $(ENCODER_DIR)/encoder.vvp: rtl/encoder.sv
 flow:
 	tclsh flow/run.tcl build/flow
 
+# real-number model and its testbenches
+# The model reads VIN both on its changes and at the clock edges, which Verilator's SYNCASYNCNET
+# takes for a flip-flop with an asynchronous input.
+MODEL_BENCHES := model_search model_sine
+MODEL_SOURCES := model/littap.sv rtl/encoder.sv
+
+model: $(addprefix $(MODEL_DIR)/,$(MODEL_BENCHES))
+
+$(MODEL_DIR)/%: tb/%.sv $(MODEL_SOURCES)
+	mkdir -p $(MODEL_DIR)
+	verilator --binary --timing -Wall -Wno-SYNCASYNCNET --top-module $* -Mdir $(MODEL_DIR)/$*.build -o ../$* \
+		tb/$*.sv $(MODEL_SOURCES) > $(MODEL_DIR)/$*.log 2>&1 || { cat $(MODEL_DIR)/$*.log; exit 1; }
+
 CONFIGS := $(filter-out signoff/corners.toml %.limits.toml,$(wildcard signoff/*.toml))
 
-test:
+test: model
 	tclsh tests/measure.test
 	tclsh tests/datasheet.test
+	tclsh tests/model.test
 
 sine: encoder cosim layout
 	signoff sim signoff/littap.toml sine --corner tt
@@ -70,7 +85,7 @@ logic: encoder
 	SIGNOFF_DIR=build/logic tclsh scripts/logic.tcl
 
 # every configuration; SIGNOFF OPEN passes, SIGNOFF FAIL stops the build
-signoff: encoder cosim layout
+signoff: encoder cosim layout model
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # outside CI: block benches and convert at the crossings of the corner ranges
@@ -92,4 +107,4 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 clean:
-	rm -rf $(ENCODER_DIR) $(LAYOUT_DIR) build/logic build/flow
+	rm -rf $(ENCODER_DIR) $(LAYOUT_DIR) build/logic build/flow $(MODEL_DIR)
