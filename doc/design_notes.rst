@@ -195,7 +195,7 @@ No supply ports
    ``write_cdl`` wrote no supply ports until VDDD and VSS were created as special nets with ports before the power pins were connected.
 
 Logic bench
-   The self-checking bench (``tb/encoder_tb.sv``, Verilator) drives THERM 1 ns after each rising edge and compares DOUT ahead of every rising edge with a reference pipeline of its own. Its reference takes the vote of each comparator with ``$countones`` over the three around it, rather than the RTL's gate expression, and finds the code by halving an interval in a loop, where the RTL indexes the votes by the upper code bits. It runs every thermometer code with each single bubble and sparkle, a reset asserted between edges in mid-run, and 200,000 seeded cycles of random words and single-error thermometer codes. A single error next to the top of the thermometer may move the code by one, and further away it must vanish, which the bench checks of its reference too. In ``signoff sim signoff/littap.toml logic --corner tt`` it made 200,238 checks with no failure. Verilator's ``-Wall`` flags ordinary testbench style (initialised counters, blocking assignments in clocked checks), so the bench compiles with the default warnings.
+   The self-checking bench (``tb/encoder_tb.sv``, Verilator) drives THERM 1 ns after each rising edge and compares DOUT ahead of every rising edge with a reference pipeline of its own. Its reference takes the vote of each comparator with ``$countones`` over the three around it, rather than the RTL's gate expression, and finds the code by halving an interval in a loop, where the RTL indexes the votes by the upper code bits. It runs every thermometer code with each single bubble and sparkle, a reset asserted between edges in mid-run, and 200,000 seeded cycles of random words and single-error thermometer codes. A single error next to the top of the thermometer may move the code by one, and further away it must vanish, which the bench checks of its reference too. In ``signoff sim signoff/littap.toml logic --corner tt`` it made 200,238 checks with no failure. A second top (``tb/model_ramp_tb.sv``) runs a slow ramp of 16 samples per code through the real-number model with ideal parameters (``tests/cases/model_ideal.txt``), half a ramp step off every transition, and checks each code two rising edges after its sample against an ideal quantiser; moving one tap by 12.5 mV in a scratch copy of the parameters gave five failures, one for each 2.5 mV step it covers. Verilator's ``-Wall`` flags ordinary testbench style (initialised counters, blocking assignments in clocked checks), so the bench compiles with the default warnings.
 
 Unknown outputs after reset
    The Icarus reset test starts with every register unknown, drives random THERM words, asserts RST_N between edges in mid-run and checks DOUT (and, in the RTL, both register ranks) for unknown bits on every clock edge and output change from then on. It runs on the RTL and on the kit-cell netlist with the kit's functional cell models. With the check armed from time zero it reports the unknown DOUT before the first falling edges, which shows that it sees them. The whole logic bench took 12 s of CPU time.

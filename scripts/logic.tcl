@@ -22,6 +22,15 @@ if {[dict get $bench checks] < 1} {
     error "the encoder bench made no checks"
 }
 
+# slow ramp through the model with ideal parameters
+run $folder/verilator_model.log verilator --binary --timing -Wno-SYNCASYNCNET --top-module model_ramp_tb \
+    -Mdir $folder/verilator_model -o model_ramp_tb tb/model_ramp_tb.sv model/littap.sv rtl/encoder.sv
+run $folder/model_ramp.log $folder/verilator_model/model_ramp_tb +params=tests/cases/model_ideal.txt
+set ramp [measure::read_log $folder/model_ramp.log {checks failures}]
+if {[dict get $ramp checks] < 256} {
+    error "the model ramp made [dict get $ramp checks] checks, 256 or more expected"
+}
+
 # reset test in Icarus, on the RTL and on the kit-cell netlist
 run $folder/iverilog_rtl.log iverilog -g2012 -o $folder/reset_rtl.vvp tb/encoder_reset_tb.sv rtl/encoder.sv
 run $folder/reset_rtl.log vvp -n $folder/reset_rtl.vvp
@@ -33,5 +42,5 @@ foreach name {rtl gates} {
     incr unknown [dict get [measure::read_log $folder/reset_$name.log unknown_outputs] unknown_outputs]
 }
 
-measure::report failures [dict get $bench failures]
+measure::report failures [expr {[dict get $bench failures] + [dict get $ramp failures]}]
 measure::report unknown_outputs $unknown
