@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through three reviews before design work and a second review later, each made from the specification and the plan alone, by hand calculation and with no simulation. Rows 1 to 9 are the first reviews' findings and row 10 is the second review's. Rows 11 to 17 come from a review of the first landed circuit, which read its netlists and benches and made short scratch runs of copies of them. The table keeps the failing case, its severity, the fix taken into the plan or the design (or the reason for none) and the bench, row or test that covers it. Where the covering part is not built yet, it is named and listed in ``signoff/pending``.
+The plan went through three reviews before design work and a second review later, each made from the specification and the plan alone, by hand calculation and with no simulation. Rows 1 to 9 are the first reviews' findings and row 10 is the second review's. Rows 11 to 17 come from a review of the first landed circuit, which read its netlists and benches and made short scratch runs of copies of them. The table keeps the failing case, its severity, the fix taken into the plan or the design (or the reason for none) and the bench, row or test that covers it. Every covering part is built, and a row that still misses is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -31,12 +31,12 @@ The plan went through three reviews before design work and a second review later
      - At a 1 kohm floor and 150 fF, the gates make kick ripple at tap 8 worse than shorted gates (2.4 mV against 2.0 mV).
      - minor (stretch row)
      - At least 2 pF per tap and Ron of at least 2 kohm, so less than 40% of the kick reaches the ladder.
-     - ``bypass`` (``ripple_ratio``), not built yet; the Ron floor in the gate rows
+     - ``bypass`` (``ripple_ratio``, stretch, every corner); the Ron floor in the gate rows
    * - 5
      - A model built from the ladder alone misses the drop in the reference feeds, up to 0.27 LSB at the end taps, which is more than the 0.1 LSB agreement limit.
      - serious
      - Every bench feeds the references through 2 ohm and 1 nH, and the model's tap simulation uses the same network and the comparator load.
-     - ``tb/harness.spice`` (every converter bench); ``ramp`` (``inl``); ``agreement``, not built yet
+     - ``tb/harness.spice`` (every converter bench); ``ramp`` (``inl``); ``agreement``, whose tap simulation uses the same reference network and comparator load
    * - 6
      - The offset of a 4 um2 pair is 3.9 mV, not 2.5 mV, so the total sigma is 5.0 to 5.5 mV and a 30-sample estimate can pass 6 mV by chance.
      - serious
@@ -46,7 +46,7 @@ The plan went through three reviews before design work and a second review later
      - The 16-per-code ramp resolves 0.0625 LSB, so it can neither pass nor fail a 0.1 LSB agreement reliably.
      - serious
      - A separate bench searches each transition to 0.01 LSB on the transistors and on the model. The ramp stays for DNL and INL.
-     - ``agreement`` (``model_agreement``), not built yet
+     - ``agreement`` (``model_agreement``), searching each transition to 0.01 LSB on the transistors and on the model
    * - 8
      - CI time was underestimated, because the encoder alone is about 1,000 transistors and linear searches cost about 50 CPU-minutes.
      - minor
@@ -56,7 +56,7 @@ The plan went through three reviews before design work and a second review later
      - A comparator-area fault at a quarter of the pair area leaves SNDR near 23 dB, so its catch depends on the seed.
      - serious (for the fault)
      - The planted slip leaves the pair at the generator's minimum size, which gives about 30 mV of sigma and about 16 dB.
-     - The comparator-area fault against ``sndr``, not built yet
+     - The comparator-area fault (the preamp pair at the generator minimum, ``tests/faults/comparator_area.patch``) against ``sndr``
    * - 10
      - Every bench started with the taps settled by the operating point, so a gate that does not conduct (PMOS gates tied to VDDA, or a gate far too resistive at ss_cold) passed every row. The 1.5 pF tap capacitor holds a pre-settled tap through a 128 ns run.
      - serious

@@ -1,0 +1,125 @@
+littap
+======
+
+4-bit, 250 MS/s flash ADC hard macro in SKY130
+
+Description
+-----------
+
+littap converts a single-ended input between 0.9 V and 1.5 V into a 4-bit binary code at up to 250 MS/s. The full scale is set by two buffered reference voltages, VREFP and VREFN, across a 16-segment resistor ladder (1 LSB = 37.5 mV with 1.5 V and 0.9 V). The input is sampled on the rising edge of CLK by 15 comparators at once, each a resistively loaded preamplifier, a StrongARM latch and an SR latch. A bubble-correcting encoder turns the thermometer code into DOUT[3:0], which changes after the falling edge of CLK, one and a half cycles after the sampling edge.
+
+Each ladder tap reaches its comparator through an always-on transmission gate. The ladder node, the gate's on-resistance and a MOS capacitor on the comparator side form a C-R-C pi-section, which low-passes the latches' kickback and the input's feedthrough on their way to the shared ladder and carries no DC current, so the static tap voltages are those of the ladder. The technique follows A Low-Noise and Small-Size DC Reference Circuit for High Speed CMOS A/D Converters (Hwang and Song), Sections II and III.
+
+.. code-block:: text
+
+    VREFP --R16--+--R15-- ... --+--R1-- VREFN      16 x 37.5 ohm ladder segments
+                 | L15          | L1               ladder-side taps
+                TG15           TG1                 always-on transmission gates
+                 | T15 == Cc    | T1 == Cc         comparator-side taps, MOS capacitors
+    VIN ------ comparator15 .. comparator1         preamplifier, StrongARM, SR latch
+                 | Q15          | Q1
+                 +---- THERM[15:1] ----> encoder --> DOUT[3:0]
+    IBIAS --> bias --> VBN (15 preamplifier tails)
+    CLK --> clock driver --> latch clock, encoder clock
+
+.. figure:: refcore.png
+   :width: 100%
+
+   The drawn reference core: ladder segments with end dummies, transmission gates and tap capacitors at the comparator pitch (412 by 26 um, ``make picture``).
+
+Ports
+-----
+
+========= ========== ============== ===========================================================
+Port      Direction  Level          Function
+========= ========== ============== ===========================================================
+VIN       analog in  0.9 to 1.5 V   input, 15 preamplifier gates in parallel
+VREFP     analog in  1.5 V          top of the ladder, about 1 mA from a buffer
+VREFN     analog in  0.9 V          bottom of the ladder, about 1 mA into a buffer
+IBIAS     analog in  20 uA          bias current into the pin, sets 100 uA in each preamplifier
+CLK       digital in rail to rail   sampling clock, rising edge samples
+RST_N     digital in rail to rail   asynchronous reset of the encoder, active low
+DOUT[3:0] digital out rail to rail  binary code, changes after the falling edge of CLK
+VDDA      supply     1.62 to 1.98 V preamplifiers, bias, transmission-gate NMOS gates
+VDDD      supply     1.62 to 1.98 V latches, clock driver, encoder
+VSSA      ground     0 V            reference core, preamplifiers and bias
+VSS       ground     0 V            latches, clock driver and encoder
+========= ========== ============== ===========================================================
+
+VSSA and VSS are separate nets in the macro, and the reference core sits on its own substrate region tied to VSSA. They must be joined outside the macro at the package or board ground.
+
+Operating conditions
+--------------------
+
+=============================================== ================================================
+Condition                                        Range
+=============================================== ================================================
+VDDA, VDDD                                       1.62 to 1.98 V
+Temperature                                      -40 to 125 C
+Process                                          tt, ss and ff with typical, high and low resistors and capacitors
+CLK                                              250 MHz, 100 ps edges, from a kit clock buffer
+VIN source                                       50 ohm or less
+VREFP, VREFN                                     buffered, each through at most 2 ohm and 1 nH of route
+IBIAS                                            20 uA from a source of 1 Mohm or more
+DOUT load                                        one kit flip-flop input per bit
+=============================================== ================================================
+
+The five corners that every bench runs are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors), ss_hot (1.62 V, 125 C, high), ff_cold (1.98 V, -40 C, low) and ff_hot (1.98 V, 125 C, low).
+
+Electrical characteristics
+--------------------------
+
+Every figure in the table below comes from the clean-clone run of ``.ci/run`` whose results the README gives, through ``make datasheet``. Min and Max are taken over the five corners and Typ is the tt figure. A row measured at one corner only gives its corner in brackets. The Netlist column says what was simulated: ``extracted`` or ``schematic`` as the sign-off run reports it. The converter benches (sine, sine300, ramp, convert, bypass) simulate the reference core as extracted from its layout (capacitance only) with schematic comparators, bias and clock driver, and the sign-off run reports them as schematic even so. The model rows (sndr, agreement) come from the real-number model, whose parameters are simulated on the same netlists at the bench's corner.
+
+.. include:: characteristics.rst
+
+The rows hold nominal devices except those that name mismatch samples. With mismatch, the ramp at tt over 10 samples (``make mismatch-ramp``, recorded in the Mismatch ramp record) gives DNL between 0.125 and 0.312 LSB and INL between 0.131 and 0.318 LSB, and a transition-level sigma of 3.31 mV, against 3.43 mV of comparator offset sigma in the offset bench. The sndr bench's block simulations in the same CI run drew 15 offsets in each of its 10 samples, with a sigma between 1.72 and 3.99 mV per sample and 2.98 mV pooled over the 150 offsets. That is 10% under the mismatch ramp's figure and 13% under the offset bench's, about twice the 6% standard error of a 150-value estimate. The sndr bench measures each comparator at its own tap voltage and the offset bench at 1.2 V only, and whether that accounts for the difference was not checked.
+
+.. figure:: dnl_inl.png
+   :width: 70%
+
+   DNL and INL against code from the ramp at tt (16 samples per code, so the figures lie on a grid of 1/16 LSB).
+
+Timing
+------
+
+============================ ==============================================================
+Event                         Timing
+============================ ==============================================================
+Sampling instant              rising edge of CLK
+THERM capture (internal)      falling edge of CLK, half a cycle after sampling
+DOUT update                   falling edge of CLK one and a half cycles after the sampling edge
+Latency                       1.5 clock cycles (6 ns at 250 MS/s) plus the DOUT clock-to-output delay
+Reset                         RST_N low clears both encoder ranks and DOUT at once; release it away from a falling edge
+============================ ==============================================================
+
+DOUT is stable around the next rising edge of CLK, so a user's register clocked on the rising edge captures it with about half a cycle of setup margin.
+
+Model
+-----
+
+``model/littap.sv`` is a real-number SystemVerilog model of the macro for Verilator. Its module ``littap`` has the macro's logic ports and a ``real`` VIN. Comparator k decides on vin(t - delay_k) > tap_k + offset_k at the rising edge of CLK, from the input's history, and writes its decision 1 ns after the edge. The encoder RTL (``rtl/encoder.sv``) itself turns the decisions into DOUT, so the model has the transistors' latency: the code of rising edge n is on DOUT from the falling edge 1.5 cycles later and is read at rising edge n + 2.
+
+The 45 parameters come from a text file named by the plusarg ``+params=FILE``, one ``tap K VOLTS``, ``offset K VOLTS`` or ``delay K SECONDS`` line each for K from 1 to 15, with ``#`` comments. A missing, repeated or garbled line stops the simulation, and a delay must lie within 1 ns. ``tests/cases/model_ideal.txt`` holds an ideal converter. The agreement and sndr benches write the parameters that their block simulations find into ``model_parameters.txt`` in each run folder. The taps come from a DC simulation of the reference core with the benches' reference network and the comparators as load, each offset from a threshold search of that comparator alone with its reference from a buffered source at its own tap, and each delay from a search of the timing of a steep input step against the CLK pin's rising edge. ``scripts/model_params.tcl`` runs them at the bench's corner on the netlists that the sign-off run supplies.
+
+``make model`` builds the two testbenches in build/model: ``model_search`` finds the 15 transition levels to 0.01 LSB, and ``model_sine`` converts a coherent 1024-sample sine (bin 511, 124.76 MHz at 250 MS/s). Each takes ``+params=FILE``.
+
+.. figure:: spectrum.png
+   :width: 70%
+
+   Output spectrum of the model's near-Nyquist sine at tt, first mismatch sample of the sndr bench.
+
+Ladder isolation
+----------------
+
+The gates keep the comparators' kickback and the input's feedthrough off the ladder. The bypass bench runs two analog cores on the same input and clock, one with every gate shorted by a kit metal resistor, and compares the ripple at the ladder side of tap 8.
+
+.. figure:: tap8.png
+   :width: 80%
+
+   Tap 8 under the near-Nyquist full-scale sine at tt, ladder side (top) and comparator side (bottom), with the gates and with them shorted (bypass bench, 32 measured samples).
+
+Unmet figures
+-------------
+
+The preamplifier gain is under its limit of 6 at the hot corners: 4.90 at ff_hot and 5.97 at ss_hot, against 6.26 at tt (preamp bench, schematic). With the fixed 20 uA bias current, the 1.2 V floor on the output common mode and the low resistors at the fast corners leave about 0.32 V of load drop. Three sizings are recorded in the design notes, and closing the row needs a bias current that tracks the load resistors. The comparator offset it feeds still meets its limit at both hot corners (offset rows above), and the row stays listed in ``signoff/pending`` with its best figure.

@@ -18,7 +18,7 @@ Fifteen comparators see the same near-Nyquist input, so their kickback and feedt
 
 ## Results
 
-All figures below come from one clean-clone run of `.ci/run` on this commit's netlists (`signoff run signoff/littap.toml` and `signoff run signoff/refcore.toml`, ngspice with the gear method and KLU). The converter benches simulate the reference core as extracted from its layout (capacitance only) with schematic comparators, bias and clock driver as its load, and `signoff` labels those rows "on the schematic" even so. `gates` also simulates the extracted core, in both configurations. `preamp`, `bias` and `offset` are schematic benches. `ramp` runs the encoder as its RTL through d_cosim, and `convert` and `sine` run it as kit-cell transistors. The typical corner is tt, 1.80 V, 27 C, and the worst is taken over the five corners of `signoff/corners.toml` (tt, ss_cold, ss_hot, ff_cold, ff_hot). A single bench at tt is `signoff sim signoff/littap.toml BENCH --corner tt`.
+All figures below come from one clean-clone run of `.ci/run` on this commit's netlists (`signoff run signoff/littap.toml` and `signoff run signoff/refcore.toml`, ngspice with the gear method and KLU). The converter benches simulate the reference core as extracted from its layout (capacitance only) with schematic comparators, bias and clock driver as its load, and `signoff` labels those rows "on the schematic" even so. `gates` also simulates the extracted core, in both configurations. `preamp`, `bias` and `offset` are schematic benches. `ramp` and `sine300` run the encoder as its RTL through d_cosim, and `convert` and `sine` run it as kit-cell transistors. `agreement` and `sndr` rest on the real-number model, whose parameters come from block simulations at the bench's corner on the same netlists. The typical corner is tt, 1.80 V, 27 C, and the worst is taken over the five corners of `signoff/corners.toml` (tt, ss_cold, ss_hot, ff_cold, ff_hot). A single bench at tt is `signoff sim signoff/littap.toml BENCH --corner tt`. doc/datasheet.rst gives every row with its least, typical and greatest figure.
 
 | Row | Bench | At tt | Worst of five corners | Limit | Status |
 |---|---|---|---|---|---|
@@ -26,26 +26,35 @@ All figures below come from one clean-clone run of `.ci/run` on this commit's ne
 | Peak ripple at the ladder side of tap 8, 123.05 MHz full-scale sine | sine, extracted core | 0.81 mV | 1.00 mV (ff_cold) | 5 mV | met |
 | Tap-8 error at the comparator side at each decision instant | sine, extracted core | 3.58 mV | 3.76 mV (ss_cold) | 5 mV | met |
 | Missing codes, 123.05 MHz full-scale sine | sine | 0 | 0 | 0 | met |
-| Power at 250 MS/s, ladder and bias current included | sine | 5.71 mW | tt only | 9 mW | met |
+| SNDR of the 128 transistor-level samples of that sine | sine | 25.53 dB | 25.53 dB (tt) | 23 dB | met |
+| Power at 250 MS/s, ladder and bias current included | sine | 5.62 mW | tt only | 9 mW | met |
 | DNL, 16 samples per code | ramp | 0.062 LSB | 0.062 LSB | 0.5 LSB | met |
 | INL against the reference sources, no end-point correction | ramp | 0.130 LSB | 0.130 LSB (tt) | 0.5 LSB | met |
+| SNDR of the model at 124.76 MHz, 1024 samples, 10 mismatch samples | sndr, model | 25.0 to 25.5 dB | tt only | 23 dB | met |
+| Model transition levels against the transistors | agreement, model and extracted core | 0.008 LSB | 0.071 LSB (ff_cold) | 0.1 LSB | met |
 | Comparator offset sigma, 30 mismatch samples | offset | 3.43 mV | 3.83 mV (ff_hot), 3.45 mV (ss_hot) | 6 mV | met |
 | Gate on-resistance at taps 1, 8 and 15 | gates, extracted core | 7.97, 6.15, 4.59 kohm | 3.58 (tap 15, ff_cold) to 12.36 kohm (tap 1, ss_cold) | 2 to 20 kohm | met |
 | Comparator-side impedance of tap 8 at 123.05 MHz | gates, extracted core | 668 ohm | 676 ohm (ss_hot) | 860 ohm | met |
 | Tail current error against five times the IBIAS pin current, input 0.9 to 1.5 V | bias | 3.17% | 3.65% (ss_hot) | 5% | met |
 | IBIAS pin below VDDA | bias | 0.63 V | 0.37 V (ss_cold) | 0.3 V | met |
 | Preamp gain into the latch | preamp | 6.26 | 4.90 (ff_hot) | 6 | unmet at ss_hot and ff_hot; listed |
-| Preamp -3 dB bandwidth into the latch | preamp | 1.44 GHz | 1.13 GHz (ss_hot) | 0.8 GHz | met |
+| Preamp -3 dB bandwidth into the latch | preamp | 1.43 GHz | 1.13 GHz (ss_hot) | 0.8 GHz | met |
 | Preamp output common mode at the lower input | preamp | 1.45 V | 1.203 V (ss_hot) | 1.2 V | met |
 | Preamp tail margin (drain-source voltage less the model's vdsat, input at 0.9 V) | preamp | 0.19 V | 0.15 V (ss_cold) | 0.1 V | met |
+| Encoder bench failures (Verilator, with the model ramp) | logic | 0 | no corner | 0 | met |
+| Unknown outputs after reset (Icarus, RTL and kit cells) | logic | 0 | no corner | 0 | met |
+| Setup and hold slack of the routed encoder, 5% derate | flow | 0.108 ns (ss_n40C_1v60), 0.375 ns (ff_n40C_1v95) | Liberty corners | 0 | met |
+| Route and antenna violations of the routed encoder | flow | 0 and 0 | no corner | 0 | met |
+| Ladder-side ripple over that with the gates bypassed (stretch) | bypass, extracted core | 0.183 | 0.223 (ff_cold) | 0.5 | met |
+| Missing codes at 300 MS/s (stretch) | sine300 | 0 | 0 | 0 | met |
 
-The gate and impedance rows are held in both configurations with the same figures. The drawn core is 412 by 26 um, passes DRC in the PDK's KLayout deck and Magic's rules, and matches its schematic in LVS.
+The gate and impedance rows are held in both configurations with the same figures. The drawn core is 412 by 26 um, passes DRC in the PDK's KLayout deck and Magic's rules, and matches its schematic in LVS. The routed encoder has 69 cells on 858 um2 of cells in a 53.7 by 53.7 um die (`make flow`).
 
-The planted faults are caught: the gate-tie fault (the PMOS gates of the transmission gates tied to VDDA in the layout and the schematic, `tests/faults/gate_tie.patch`) by `convert` at tt, and the layout fault (one gate's ladder-side via left out, `tests/faults/missing_tap_contact.patch`) by LVS of refcore.
+The four planted faults are caught: the gate-tie fault (the PMOS gates of the transmission gates tied to VDDA in the layout and the schematic, `tests/faults/gate_tie.patch`) by `convert` at tt, the layout fault (one gate's ladder-side via left out, `tests/faults/missing_tap_contact.patch`) by LVS of refcore, the comparator-area fault (the preamp pair at the generator's minimum size, `tests/faults/comparator_area.patch`) by `sndr`, and the encoder fault (the top bit's majority vote dropped, `tests/faults/encoder_vote.patch`) by the logic bench.
 
 Outside CI, doc/crossings.rst gives every block bench and `convert` at the four crossing corners, and doc/mismatch_ramp.rst the ramp at tt over 10 mismatch samples (sigma of the 150 transition levels 3.31 mV, DNL up to 0.31 LSB and INL up to 0.32 LSB).
 
-The SNDR, the model's agreement with the transistors, the encoder's logic bench and its flow, and the stretch rows are not built yet. They stand in `signoff/pending` with the preamp gain row, which is still unmet.
+The preamp gain row is still unmet and stands in `signoff/pending`.
 
 ## Ports
 
@@ -68,20 +77,25 @@ The SNDR, the model's agreement with the transistors, the encoder's logic bench 
 |---|---|
 | cells/ | one subcircuit a file: refcore, bias, preamp, strongarm, srlatch, and the parents comparator, core (the analog core with its clock driver) and littap (core and encoder) |
 | layout/refcore.tcl | the Magic script that draws the reference core from the PDK's device generators |
-| rtl/encoder.sv | bubble-correcting thermometer-to-binary encoder |
+| rtl/encoder.sv | bubble-correcting thermometer-to-binary encoder: majority vote and a binary search of the voted code |
+| model/littap.sv | the real-number model of the converter for Verilator, around the encoder RTL |
+| flow/ | the encoder through the stock OpenROAD flow on sky130hd (run.tcl, config.mk, constraint.sdc, post_cts.tcl) |
 | scripts/synth.tcl, scripts/cdl.tcl | Yosys synthesis to sky130_fd_sc_hd and OpenROAD's write_cdl, which writes build/encoder/encoder.spice |
-| tb/ | ngspice testbenches; harness.spice holds the sources and loads that every converter bench shares |
+| tb/ | ngspice testbenches (harness.spice includes the sources, clock and loads that the converter benches share), the encoder's Verilator and Icarus benches and the model's testbenches |
 | scripts/measure.tcl | measurements on the benches' waveforms, with one post script a bench |
+| scripts/model_params.tcl, scripts/agreement.tcl, scripts/sndr.tcl | the model's block simulations and the two command benches that rest on the model |
+| scripts/logic.tcl | the logic bench: the encoder's Verilator bench, the model ramp and the Icarus reset test |
+| scripts/datasheet.tcl | writes doc/characteristics.rst and the datasheet's plots from a sign-off run |
 | scripts/mismatch_record.tcl | writes doc/mismatch_ramp.rst from a run of `make mismatch-ramp` |
 | scripts/render.py | KLayout script that renders doc/refcore.png (KLayout runs Python or Ruby, not Tcl) |
-| tests/ | tests of the measurements (tests/cases holds their inputs) and the planted faults (tests/faults) |
+| tests/ | tests of the measurements, the model and the datasheet generator (tests/cases holds their inputs) and the planted faults (tests/faults) |
 | signoff/ | the sign-off configurations (littap.toml for the converter, refcore.toml for the drawn core), the locked rows copied from the lock, and the list of open items |
 | sweeps/ | configurations run outside CI: the crossings and the ramp with mismatch |
-| doc/ | the design review, the design notes, the crossings, the mismatch ramp record and the picture of the core |
+| doc/ | the datasheet with its generated table and plots, the design review, the design notes, the crossings, the mismatch ramp record and the picture of the core |
 
 ## Running
 
-The project needs ngspice, Yosys, OpenROAD, Icarus Verilog, Magic, Tcl, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. KLayout is needed only for the picture. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`. At present `signoff/littap.toml` ends `SIGNOFF OPEN` and `signoff/refcore.toml` ends `SIGNOFF PASS`, which is the last line of `.ci/run`'s sign-off before it prints the list.
+The project needs ngspice, Yosys, OpenROAD with the stock flow scripts under `$FLOW_HOME`, Icarus Verilog, Verilator, Magic, Tcl, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. KLayout is needed only for the picture of the core and gnuplot only for the datasheet's plots. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`. At present `signoff/littap.toml` ends `SIGNOFF OPEN` and `signoff/refcore.toml` ends `SIGNOFF PASS`, which is the last line of `.ci/run`'s sign-off before it prints the list.
 
 The whole sign-off, from a clean tree (both configurations):
 
@@ -100,6 +114,10 @@ The tests of the measurement scripts:
 | `make picture` | renders doc/refcore.png from the layout |
 | `make crossings` | block benches and `convert` at the four crossing corners (outside CI); doc/crossings.rst records the result |
 | `make mismatch-ramp` | the ramp at tt over 10 mismatch samples beside the offset bench, and regenerates doc/mismatch_ramp.rst (outside CI) |
+| `make model` | builds the model's Verilator testbenches in build/model |
+| `make logic` | the logic bench into build/logic |
+| `make flow` | the encoder's OpenROAD flow into build/flow |
+| `make datasheet` | regenerates doc/characteristics.rst and the plots doc/dnl_inl.png, doc/spectrum.png and doc/tap8.png from the last `signoff run signoff/littap.toml` (needs gnuplot) |
 | `make lock` | copies the locked rows from the project's lock into `signoff/` |
 
 ## Run time
