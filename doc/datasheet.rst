@@ -6,7 +6,7 @@ littap
 Description
 -----------
 
-littap converts a single-ended input between 0.9 V and 1.5 V into a 4-bit binary code at up to 250 MS/s. The full scale is set by two buffered reference voltages, VREFP and VREFN, across a 16-segment resistor ladder (1 LSB = 37.5 mV with 1.5 V and 0.9 V). The input is sampled on the rising edge of CLK by 15 comparators at once, each a resistively loaded preamplifier, a StrongARM latch and an SR latch. A bubble-correcting encoder turns the thermometer code into DOUT[3:0], which changes after the falling edge of CLK, one and a half cycles after the sampling edge.
+littap converts a single-ended input between 0.9 V and 1.5 V into a 4-bit binary code at up to 250 MS/s. The full scale is set by two buffered reference voltages, VREFP and VREFN, across a 16-segment resistor ladder (1 LSB = 37.5 mV with 1.5 V and 0.9 V). The input is sampled on the rising edge of CLK by 15 comparators at once, each a resistively loaded preamplifier, a StrongARM latch and an SR latch. A bubble-correcting encoder turns the thermometer code into DOUT[3:0], which changes after the falling edge of CLK, one and a half cycles after the sampling edge. It takes a majority vote of each comparator with its two neighbours and finds the code by a binary search of the voted thermometer, so a single bubble or sparkle costs at most one code.
 
 Each ladder tap reaches its comparator through an always-on transmission gate. The ladder node, the gate's on-resistance and a MOS capacitor on the comparator side form a C-R-C pi-section, which low-passes the latches' kickback and the input's feedthrough on their way to the shared ladder and carries no DC current, so the static tap voltages are those of the ladder. The technique follows A Low-Noise and Small-Size DC Reference Circuit for High Speed CMOS A/D Converters (Hwang and Song), Sections II and III.
 
@@ -73,7 +73,7 @@ Every figure in the table below comes from the clean-clone run of ``.ci/run`` wh
 
 .. include:: characteristics.rst
 
-The rows hold nominal devices except those that name mismatch samples. With mismatch, the ramp at tt over 10 samples (``make mismatch-ramp``, recorded in the Mismatch ramp record) gives DNL between 0.125 and 0.312 LSB and INL between 0.131 and 0.318 LSB, and a transition-level sigma of 3.31 mV, against 3.43 mV of comparator offset sigma in the offset bench. The sndr bench's block simulations in the same CI run drew 15 offsets in each of its 10 samples, with a sigma between 1.72 and 3.99 mV per sample and 2.98 mV pooled over the 150 offsets. That is 10% under the mismatch ramp's figure and 13% under the offset bench's, about twice the 6% standard error of a 150-value estimate. The sndr bench measures each comparator at its own tap voltage and the offset bench at 1.2 V only, and whether that accounts for the difference was not checked.
+The rows hold nominal devices except those that name mismatch samples. With mismatch, the ramp at tt over 10 samples (``make mismatch-ramp``, recorded in the Mismatch ramp record) gives DNL between 0.125 and 0.312 LSB and INL between 0.131 and 0.318 LSB, and a transition-level sigma of 3.31 mV, against 3.43 mV of comparator offset sigma in the offset bench. The sndr bench's block simulations in the same CI run drew 15 offsets in each of its 10 samples, with a sigma between 1.72 and 3.99 mV per sample and 2.91 mV over all 150 offsets (mean 0.47 mV, as the SNDR entry of the design notes gives for the same seeds). That is 12% under the mismatch ramp's figure and 15% under the offset bench's, about 2.4 times the 6% standard error of a 150-value estimate. The sndr bench measures each comparator at its own tap voltage and the offset bench at 1.2 V only, and whether that accounts for the difference was not checked.
 
 .. figure:: dnl_inl.png
    :width: 70%

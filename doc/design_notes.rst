@@ -534,3 +534,163 @@ Each figure below is from ``signoff sim signoff/littap.toml BENCH --corner CORNE
      - 123 s
 
 The CPU time of each run is within 2 s of its wall time. The other three corners were not run here. Each of these runs takes about a third of the 12.0 minutes of ``sine`` at ff_cold in CI or less, so neither bench should lengthen the CI run, whose longest run is that of ``sine``.
+
+Model
+-----
+
+``model/littap.sv`` is a real-number model of the converter for Verilator. Comparator k decides on vin(t - delay_k) > tap_k + offset_k at the rising edge of CLK, and ``rtl/encoder.sv`` is instantiated to turn the 15 decisions into DOUT. ``make model`` builds it with its two testbenches into ``build/model``. The model keeps the last 2 ns of VIN, so a comparator can sample before or after the clock edge. Its decisions are written 1 ns after the edge, so every delay must lie within 1 ns of zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Notes
+   * - VIN
+     - real
+     - volts, held between changes
+   * - CLK
+     - logic
+     - rising edge samples
+   * - RST_N
+     - logic
+     - clears the encoder's two ranks
+   * - DOUT[3:0]
+     - logic
+     - changes on the falling edge 1.5 cycles after the sampling edge
+
+The parameter file is named by the plusarg ``+params=FILE``. Each line holds a name, an index from 1 to 15 and a number, and lines starting with ``#`` are comments. A missing file, a line that does not parse, an unknown name, a parameter given twice or one left out stops the simulation with ``$fatal``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Unit
+     - Block simulation (deck body in ``tb/``)
+   * - tap
+     - V
+     - DC operating point of refcore with the benches' reference network (2 ohm and 1 nH to each reference, supplies through 0.5 ohm), loaded by 15 comparators with their own bias and the clock held low (``model_taps.spice``)
+   * - offset
+     - V
+     - VIN - VREF at the turnover of each comparator alone, with its own bias, its reference from 2 ohm at its own tap and VIN from 50 ohm, searched to 0.1 mV over +-0.2 V (``model_offsets.spice``)
+   * - delay
+     - s
+     - minus the aperture of each comparator alone against its clock pin, from a step of 1 LSB centred on its own threshold (20 ps edge, 50 ohm source), searched to 1 ps over +-0.5 ns (``model_delays.spice``)
+
+``scripts/model_params.tcl`` writes these decks into the run folder with the header and netlist that signoff supplies, runs them and writes ``model_parameters.txt``. The 15 offset searches run in one deck of 15 comparators that share nothing (``tb/model_comparator.spice``), and so do the delays. The delay is taken against the comparator's own clock pin, so the model leaves out the common delay of the macro's clock driver, which shifts every sampling instant alike.
+
+``agreement`` searches each transition to 0.01 LSB in two ways. On the transistors, the analog core is rewritten at run time from ``cells/core.spice`` (``model::split_core``) so that each comparator has its own input from 50 ohm, with the input wire shared out among the 15 inputs. Everything else, including refcore, bias, the clock driver, decaps and wire loads, is as in littap. THERM is loaded by MIM capacitors as in ``ramp``, and each decision is read from THERM after the fifth rising clock edge. On the model, ``tb/model_search.sv`` searches DOUT with parameters from the same corner's block simulations. The bench prints transition_error_lsb and worst_transition, and writes ``agreement.txt`` with the 15 levels on both sides.
+
+``sndr`` makes the block simulations with the sample's own mismatch, runs ``tb/model_sine.sv`` on a coherent sine from 0.9 to 1.5 V in bin 511 of 1024 samples at 250 MS/s (124.755859375 MHz), and prints sndr_db and offsets_sigma_mv (the sigma of the sample's 15 offsets). The codes are written to ``sndr_codes.txt`` in the run folder. The input is updated on a 1 ps grid, which moves a sample by at most 0.23 mV. An ideal set of parameters gives 25.60 dB on this record.
+
+Latency checked on the transistors
+   In ``convert`` at tt (``signoff sim signoff/littap.toml convert --corner tt``, schematic comparators, extracted core, kit-cell encoder), the input steps to code 0 at 154 ns. The first sampling edge of the latch clock after the step is at 156.42 ns, and DOUT changes at 162.63 ns, 0.2 ns after the falling edge at 162.44 ns, so the code appears on the falling edge 1.5 cycles after its sampling edge. The model's DOUT changes on the same falling edge of CLK, 6.0 ns after the sampling edge, and the benches read it at the second rising edge after sampling.
+
+Parameter file read with ``$sscanf``
+   Verilator's ``$sscanf`` returns -1 when a line ends before every conversion is made, whatever was matched, so a count could not tell a short line from a full one. The model now splits each line into words and checks the index and the number character by character.
+
+Control loops in ngspice
+   In ``@vref$&k[dc]`` ngspice reads ``$&k[dc]`` as an element of the vector k, and ``@$name[dc]`` crashed ngspice 45. ``echo`` also prints only six significant digits. Every searched input is therefore an ideal source at its base level (tap, threshold or ideal transition) in series with a source that carries only the trial, which is altered by name (``alter vin$&k dc = ...``) and printed relative to its base. The search windows are held in the const plot, one scalar per circuit (``low$&k``).
+
+Records written to the project root
+   The first runs wrote their search records into the project root, because ngspice was started from the command's folder. ``model::simulate`` now runs ngspice in the run folder.
+
+Rewrite stopped on a comment
+   ``model::split_core`` refuses any use of VIN that it does not rewrite, and it first stopped on the comment line of ``cells/core.spice`` that names VIN. Comments are now left out of that check.
+
+Block simulations over the time budget
+   With the offset bench's 20 ps print step as the maximum step and a dfrtn_1 flip-flop on each output, the offset deck took 73 s and the delay deck 71 s at tt. A MIM capacitor of one D pin (as in ``ramp``) replaced the flip-flop, and the maximum step was raised. The offsets were unchanged by the load at tt, and with a mismatch draw (seed 3) a 200 ps maximum step gave the same 15 offsets as 20 ps within one 0.1 mV search step (two of 15 moved by one step). The delay itself does not converge with the step (58.1, 60.1, 63.0 and 64.5 ps at 200, 50, 20 and 10 ps maximum steps, nominal devices, each comparator sampling that long before its clock pin's edge), but with mismatch the differences between comparators moved by at most 1.5 ps between 50 ps and 20 ps. Shifting every delay of sample 1 by 3 ps moved its SNDR by 0.02 dB. The offset deck now takes about 16 s with a 200 ps maximum step, and the delay deck about 26 s with 50 ps.
+
+Maximum step of the agreement search
+   A 200 ps maximum step gave the same 15 thresholds at tt as 40 ps (32 s) and as 1 ns (44 s, slower from its Newton iterations), and reading the tenth decision in place of the fifth (41.5 ns) gave the same thresholds too, so the decisions have settled by the fifth edge.
+
+Agreement
+~~~~~~~~~
+
+The figures below are from a run of ``signoff run signoff/littap.toml --only faults -j 2``, whose run of the clean project covers every corner (extracted reference core, schematic comparators and bias, model with block simulations of the same netlists). The tt figure was first taken with ``signoff sim signoff/littap.toml agreement --corner tt``, with the same result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - transition_error_lsb
+     - Worst transition
+     - Transistor search, s
+   * - tt
+     - 0.0085
+     - 14
+     - 31.8
+   * - ss_cold
+     - 0.0254
+     - 3
+     - 37.8
+   * - ss_hot
+     - 0.0111
+     - 15
+     - 36.2
+   * - ff_cold
+     - 0.0710
+     - 1
+     - 47.2
+   * - ff_hot
+     - 0.0228
+     - 2
+     - 43.1
+
+The search steps are 0.0078 LSB on each side, so a difference under about 0.01 LSB is not resolved. The run of the bench alone at tt took 62 s of wall time and 61 s of CPU time (taps 1.6 s, offsets 15.4 s, delays 15.4 s, transistor search 26.6 s).
+
+Model against the transistors at ff_cold
+   At ff_cold the difference follows the tap, from +0.071 LSB at transition 1 to -0.062 LSB at transition 15 (model minus transistors, in LSB: +0.071, +0.065, +0.058, +0.042, +0.036, +0.029, +0.023, -0.007, -0.014, -0.020, -0.036, -0.042, -0.049, -0.055, -0.062). Every comparator alone turns over 0.15 mV above its reference at ff_cold, whatever its tap. In the core, the thresholds lie about 2.5 mV below the tap at tap 1 and 2.8 mV above it at tap 15, an offset of roughly -10 mV for each volt of input common mode. Scratch copies of the agreement deck at ff_cold, each searched like the bench, narrowed the cause:
+
+   - T1 stayed at its DC value (0.939543 V) within 1 uV over 41.5 ns of clocking, so the taps are not moved by the kicks.
+   - With each comparator's reference taken from its own 2 ohm source at the model's tap in place of T_k, the thresholds did not change, so neither the tap voltage nor the gate and capacitor behind it is the cause.
+   - The thresholds also stayed the same with 2 ohm inputs in place of 50 ohm, with 1 mohm supply and ground routes in place of 0.5 ohm, and with a bias block of its own for each comparator.
+
+   What is left is the latch clock, which in the core comes from the clkbuf_16 driving 15 latches and the row wire, against a clkbuf_4 driving one latch in the block simulation, and the coupling along the row. In a waveform of comparator 1 with its input 1.04 mV below its reference, the preamp output stood at -6.3 mV before each edge, the first decision was right, and every later one was wrong. The row is met at every corner with the extraction as it is, so the block simulations were not changed.
+
+SNDR
+~~~~
+
+``signoff sim signoff/littap.toml sndr --corner tt --samples 10 -j 2`` (schematic comparators and bias, extracted core) gave the figures below. It took 3.9 minutes of wall time for 7.4 CPU-minutes, about 45 s of CPU time a sample (taps 1.8 s, offsets 16.4 s, delays 26.3 s on average).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - sndr_db
+     - offsets_sigma_mv
+   * - 1
+     - 25.44
+     - 2.26
+   * - 2
+     - 25.49
+     - 2.86
+   * - 3
+     - 25.32
+     - 2.34
+   * - 4
+     - 25.24
+     - 3.41
+   * - 5
+     - 25.48
+     - 1.72
+   * - 6
+     - 24.98
+     - 2.71
+   * - 7
+     - 25.22
+     - 3.21
+   * - 8
+     - 25.18
+     - 3.01
+   * - 9
+     - 25.21
+     - 3.99
+   * - 10
+     - 25.19
+     - 3.58
+
+Every sample draws its own offsets (sample 1 gives 0.73, -3.47 and -0.83 mV for comparators 1 to 3, sample 2 gives -3.17, -5.42 and -1.90 mV). Over all 150 comparators the offsets have a mean of 0.47 mV and a sigma of 2.91 mV. That is below the 3.43 mV of the offset bench (30 samples) and the 3.31 mV spread of the mismatch ramp's 150 transition levels (doc/mismatch_ramp.rst), by about 2.4 times the uncertainty of a 150-value sigma. The sndr bench measures each comparator alone at its own tap voltage, where the offset bench works at 1.2 V, and whether that accounts for the difference was not checked.
+
+Comparator-area fault
+   ``tests/faults/comparator_area.patch`` leaves the preamp pair at 0.42/0.15. On a patched copy of the project, ``signoff sim signoff/littap.toml sndr --corner tt --samples 10 -j 2`` gave an SNDR of 16.91 to 20.95 dB, below 23 dB in every sample, with the offsets at a sigma of 29.4 mV over the 150 comparators (largest 112.5 mV, inside the search window of 0.2 V). The run took 5.4 minutes of wall time for 10.3 CPU-minutes, about 62 s a sample.

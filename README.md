@@ -122,16 +122,24 @@ The tests of the measurement scripts:
 
 ## Run time
 
-Wall time of each ngspice run in the clean-clone CI run above, with one thread a run and eight runs at once on eight cores. Each run is single-threaded, so its CPU time is about the same.
+Wall time of each run in the clean-clone CI run above, with one thread a run and up to eight runs at once on eight cores. Each run is single-threaded (the flow allows OpenROAD two), so its CPU time is about its wall time.
 
 | Bench | Simulated time, maximum step | tt | Slowest corner | All runs |
 |---|---|---|---|---|
-| sine | 572 ns, 40 ps | 9.2 min | 12.0 min (ff_cold) | 49 min |
-| ramp (encoder RTL) | 1,152 ns, 2 ns | 4.1 min | 4.1 min (tt) | 17 min |
-| convert | 292 ns, 2 ns | 3.2 min | 3.6 min (ff_cold) | 16 min |
-| offset | 11 steps of 5.6 ns, each sample | under 2 s a sample | | 90 samples, 2.8 min |
+| sine | 572 ns, 40 ps | 9.6 min | 11.6 min (ff_cold) | 50 min |
+| ramp (encoder RTL) | 1,152 ns, 2 ns | 5.3 min | 5.3 min (tt) | 22 min |
+| convert | 292 ns, 2 ns | 3.5 min | 4.2 min (ff_cold) | 18 min |
+| sine300 (encoder RTL) | 480 ns, 2 ns | 2.2 min | 2.3 min (ss_cold) | 10 min |
+| bypass (two analog cores) | 188 ns, 40 ps | 2.2 min | 2.2 min (tt) | 11 min |
+| agreement (block simulations and 15 parallel searches) | 21.5 ns a search step, 200 ps | 62 s | 77 s (ff_cold) | 5.7 min |
+| sndr (block simulations and the model's sine) | | under 65 s a sample | | 10 samples, 8.9 min |
+| offset | 11 steps of 5.6 ns, each sample | under 3 s a sample | | 90 samples, 2.9 min |
+| flow (OpenROAD, sky130hd) | | 63 s | | 1.1 min |
+| logic (Verilator and Icarus) | | 18 s | | 0.3 min |
 | gates, preamp, bias | DC and AC | about 1 s | | 15 runs, 10 s |
-| gate-tie fault (convert at tt) | | 2.3 min | | |
-| refcore configuration (DRC, LVS, extraction, gates) | | | | about 20 s |
+| gate-tie fault (convert at tt) | | 3.0 min | | |
+| comparator-area fault (sndr, 10 samples) | | | | 8.3 min of runs, 4.2 min wall |
+| encoder fault (logic) | | 19 s | | |
+| refcore configuration (DRC, LVS, extraction, gates) | | | | about 25 s |
 
-The whole `.ci/run` took 17.4 minutes of wall time and 87 CPU-minutes. The converter has about 1,800 transistors, 1,096 of them in the encoder, which the ramp replaces by its RTL.
+The whole `.ci/run` took 22.2 minutes of wall time, of which the littap rows took 17.2 minutes and its faults 4.2 minutes, and the runs listed above add up to about 145 CPU-minutes. The encoder is 57 kit cells, which ramp and sine300 replace by its RTL.
