@@ -5,9 +5,7 @@ namespace eval datasheet {}
 
 # [[spec]] tables of a configuration; one key = value a line
 proc datasheet::read_specs {path} {
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [measure::read_lines $path configuration]
     set specs {}
     set current {}
     set inside 0
@@ -47,12 +45,7 @@ proc datasheet::read_specs {path} {
 
 # row -> corner -> value, and row -> netlist
 proc datasheet::read_values {path} {
-    if {![file readable $path]} {
-        error "no values $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [measure::read_lines $path values]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "$path: unexpected header '[lindex $lines 0]'"
     }
@@ -275,12 +268,7 @@ proc datasheet::plot_tap8 {path folder png} {
 
 # codes of the model's sine, "sample code" lines after comments and a header
 proc datasheet::read_codes {path} {
-    if {![file readable $path]} {
-        error "no codes $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [measure::read_lines $path codes]
     set bin ""
     set codes {}
     foreach line $lines {

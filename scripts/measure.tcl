@@ -1,13 +1,19 @@
 namespace eval measure {}
 
-# table written by ngspice wrdata with wr_singlescale and wr_vecnames
-proc measure::read_table {path} {
+# the lines of a text file, trimmed at both ends; a missing file fails
+proc measure::read_lines {path what} {
     if {![file readable $path]} {
-        error "no waveform file $path"
+        error "no $what $path"
     }
     set channel [open $path r]
     set lines [split [string trim [read $channel]] \n]
     close $channel
+    return $lines
+}
+
+# table written by ngspice wrdata with wr_singlescale and wr_vecnames
+proc measure::read_table {path} {
+    set lines [read_lines $path "waveform file"]
 
     set names [string tolower [lindex $lines 0]]
     if {[llength $names] < 2 || [lindex $names 0] ne "time"} {
@@ -249,12 +255,7 @@ proc measure::write_transitions {path found vrefn vrefp} {
 }
 
 proc measure::read_transitions {path levels} {
-    if {![file readable $path]} {
-        error "no transition file $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [read_lines $path "transition file"]
     set expected [list vrefn vrefp]
     for {set index 1} {$index < $levels} {incr index} {
         lappend expected "transition $index"
@@ -446,12 +447,7 @@ proc measure::write_window {path table names start stop} {
 
 # counts printed by a logic simulation as "name = integer", each exactly once
 proc measure::read_log {path names} {
-    if {![file readable $path]} {
-        error "no log $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [read_lines $path log]
     set found {}
     foreach name $names {
         set matches [lsearch -all -inline -regexp $lines "^$name\\s*="]
