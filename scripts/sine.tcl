@@ -12,17 +12,11 @@ set ladder [measure::column $table v(xdut.xcore.l8)]
 set tap [measure::column $table v(xdut.xcore.t8)]
 
 set instants [measure::instants $table v(xdut.xcore.clkc)]
-if {[llength $instants] < $settle + $samples} {
-    error "[llength $instants] decisions, [expr {$settle + $samples}] needed"
-}
+set measured [measure::measured $instants $settle $samples]
 set period [expr {[lindex $instants 1] - [lindex $instants 0]}]
 
-# static taps just before the clock starts, with the input at mid-scale
-set quiet [expr {[lindex $instants 0] - 0.5 * $period}]
-set ladder_static [measure::at $times $ladder $quiet]
-set tap_static [measure::at $times $tap $quiet]
-
-set measured [lrange $instants $settle [expr {$settle + $samples - 1}]]
+# static tap just before the clock starts, with the input at mid-scale
+set tap_static [measure::at $times $tap [expr {[lindex $instants 0] - 0.5 * $period}]]
 set start [lindex $measured 0]
 set stop [expr {$start + $samples * $period}]
 
@@ -32,7 +26,7 @@ foreach instant $measured {
 }
 set codes [measure::codes_at $table $bits $measured [expr {2.125 * $period}]]
 
-measure::report ladder_ripple_mv [expr {1e3 * [measure::peak_deviation $times $ladder $ladder_static $start $stop]}]
+measure::report ladder_ripple_mv [expr {1e3 * [measure::ripple $times $ladder $instants $settle $samples]}]
 measure::report tap_error_mv [expr {1e3 * $tap_error}]
 measure::report missing_codes [measure::missing_codes $codes $levels]
 measure::report power_mw [expr {1e3 * [measure::power $table $currents $start $stop]}]
