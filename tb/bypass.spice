@@ -62,7 +62,7 @@ rbypass15 xbypassed.xcore.l15 xbypassed.xcore.t15 sky130_fd_pr__res_generic_m1 w
 .control
 set num_threads=1
 save v(vsup) v(xgated.xcore.clkc) v(xgated.xcore.l8) v(xgated.xcore.t8) v(xbypassed.xcore.l8) v(xbypassed.xcore.t8)
-tran 40p 188n
+tran 40p 188n 0 200p
 set wr_singlescale
 set wr_vecnames
 wrdata bypass.txt v(vsup) v(xgated.xcore.clkc) v(xgated.xcore.l8) v(xgated.xcore.t8) v(xbypassed.xcore.l8) v(xbypassed.xcore.t8)

@@ -15,7 +15,7 @@ vin vin_source 0 sin(1.2 0.3 123.046875meg 20n)
 .control
 set num_threads=1
 save v(vsup) v(xdut.xcore.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(xdut.xcore.l8) v(xdut.xcore.t8) i(vdda) i(vddd) i(vrefp)
-tran 40p 572n
+tran 40p 572n 0 200p
 set wr_singlescale
 set wr_vecnames
 wrdata sine.txt v(vsup) v(xdut.xcore.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(xdut.xcore.l8) v(xdut.xcore.t8) i(vdda) i(vddd) i(vrefp)
