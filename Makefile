@@ -24,7 +24,7 @@ $(ENCODER_DIR)/encoder.v: rtl/encoder.sv scripts/synth.tcl
 $(ENCODER_DIR)/encoder.spice: $(ENCODER_DIR)/encoder.v scripts/cdl.tcl
 	BUILD_DIR=$(ENCODER_DIR) openroad -no_init -no_splash -exit -log $(ENCODER_DIR)/cdl.log scripts/cdl.tcl
 
-layout: $(LAYOUT_DIR)/refcore.mag
+layout: $(LAYOUT_DIR)/refcore.mag $(LAYOUT_DIR)/comparator.mag
 
 # reference core
 # magic exits 0 on a script error, so the outputs are removed first and checked after.
@@ -36,10 +36,23 @@ $(LAYOUT_DIR)/refcore.mag: layout/refcore.tcl
 
 $(LAYOUT_DIR)/refcore.gds: $(LAYOUT_DIR)/refcore.mag
 
-picture: doc/refcore.png
+# comparator slice and its row of 15
+$(LAYOUT_DIR)/comparator.mag: layout/comparator.tcl
+	mkdir -p $(LAYOUT_DIR)
+	rm -f $(addprefix $(LAYOUT_DIR)/,comparator.mag comparator.gds comparator_row.mag comparator_row.gds)
+	BUILD_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl < /dev/null > $(LAYOUT_DIR)/comparator.log 2>&1
+	test -s $(LAYOUT_DIR)/comparator.mag && test -s $(LAYOUT_DIR)/comparator.gds
+	test -s $(LAYOUT_DIR)/comparator_row.mag && test -s $(LAYOUT_DIR)/comparator_row.gds
+
+$(LAYOUT_DIR)/comparator.gds $(LAYOUT_DIR)/comparator_row.mag: $(LAYOUT_DIR)/comparator.mag
+
+picture: doc/refcore.png doc/comparator.png
 
 doc/refcore.png: $(LAYOUT_DIR)/refcore.gds scripts/render.py
 	klayout -zz -r scripts/render.py -rd gds=$< -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=$@ -rd width=1600 -rd height=130
+
+doc/comparator.png: $(LAYOUT_DIR)/comparator.gds scripts/render.py
+	klayout -zz -r scripts/render.py -rd gds=$< -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=$@ -rd width=300 -rd height=840
 
 # RTL for d_cosim
 # The Icarus shim delivers no events to a module without a timescale, so one is put ahead of the RTL.

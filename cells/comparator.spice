@@ -11,8 +11,4 @@ xsr SETB RSTB Q QB VDDD VSS srlatch
 * QB dummy, matches the flip-flop D input on Q
 xdummy QB VSS VSS VDDD VDDD DUMMY sky130_fd_sc_hd__buf_1
 
-* estimated wire
-cw_outp OUTP VSSA 3f
-cw_outn OUTN VSSA 3f
-
 .ends comparator

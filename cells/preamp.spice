@@ -1,8 +1,14 @@
 .subckt preamp INP INN OUTP OUTN VBN VDDA VSSA
 
 * input pair
-xm1 OUTN INP TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=28 l=0.3 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 $ 8.4 um2 at W/L 93, 0.3 um long for output resistance
-xm2 OUTP INN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=28 l=0.3 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 $ 8.4 um2 at W/L 93, 0.3 um long for output resistance
+xm1 OUTN INP TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=28 l=0.3 nf=4 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ 8.4 um2 at W/L 93, 0.3 um long for output resistance
+xm2 OUTP INN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=28 l=0.3 nf=4 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ 8.4 um2 at W/L 93, 0.3 um long for output resistance
+
+* end dummies of the two pair islands, both sides on the island's own drain
+xmd1 OUTN VSSA OUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=7 l=0.3 ad=1.015 as=2.03 pd=7.29 ps=14.58 $ one pair finger, off
+xmd2 OUTN VSSA OUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=7 l=0.3 ad=1.015 as=2.03 pd=7.29 ps=14.58 $ one pair finger, off
+xmd3 OUTP VSSA OUTP VSSA sky130_fd_pr__nfet_01v8_lvt w=7 l=0.3 ad=1.015 as=2.03 pd=7.29 ps=14.58 $ one pair finger, off
+xmd4 OUTP VSSA OUTP VSSA sky130_fd_pr__nfet_01v8_lvt w=7 l=0.3 ad=1.015 as=2.03 pd=7.29 ps=14.58 $ one pair finger, off
 
 * loads
 xr1 VDDA OUTN VSSA sky130_fd_pr__res_high_po_0p69 l=13.0 $ 6.6 kohm, output common mode 1.2 V at ss_hot
