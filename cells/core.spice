@@ -46,24 +46,4 @@ xdeca2 VSSA VSSA VDDA VDDA sky130_fd_sc_hd__decap_12
 xdeca3 VSSA VSSA VDDA VDDA sky130_fd_sc_hd__decap_12
 xdeca4 VSSA VSSA VDDA VDDA sky130_fd_sc_hd__decap_12
 
-* estimated wire, 373 um row at the 24.84 um tap pitch, 0.15 fF/um
-cw_vin VIN VSSA 56f
-cw_clkc CLKC VSS 56f
-cw_vbn VBN VSSA 56f
-* estimated wire, 15.5 um from the core edge to each preamp; the extracted core holds the rest
-cw_t1 T1 VSSA 2.3f
-cw_t2 T2 VSSA 2.3f
-cw_t3 T3 VSSA 2.3f
-cw_t4 T4 VSSA 2.3f
-cw_t5 T5 VSSA 2.3f
-cw_t6 T6 VSSA 2.3f
-cw_t7 T7 VSSA 2.3f
-cw_t8 T8 VSSA 2.3f
-cw_t9 T9 VSSA 2.3f
-cw_t10 T10 VSSA 2.3f
-cw_t11 T11 VSSA 2.3f
-cw_t12 T12 VSSA 2.3f
-cw_t13 T13 VSSA 2.3f
-cw_t14 T14 VSSA 2.3f
-cw_t15 T15 VSSA 2.3f
 .ends core
