@@ -98,12 +98,14 @@ proc tie {cell x y which} {
 # frame
 set left -12.42
 set right 12.42
-set top 69.6
+set top 76.4
 
 # preamp rows
 set tail_y 5.115
 set pair_y 14.8
 set res_y 25.75
+set res_l 5.97
+set res_h [expr {$res_l / 2.0 - 0.08}]
 set pair_x 2.425
 
 # latch rows
@@ -123,13 +125,17 @@ set col_set -5.905
 set col_setb -4.155
 set col_q -0.655
 
-# supply spines (metal3) at both edges
+# supply buses (metal4) and spines (metal3)
+set vssa {0.6 10.6}
+set vdda {22.0 32.0}
+set vss {45.6 60.6}
+set vddd {61.1 76.1}
 set spine_vss 11.7
 set spine_vddd 10.3
 
 device cmp_tail sky130_fd_pr__nfet_01v8 {w 8 l 1 nf 10 guard 1 topc 0 botc 1 viagt 100}
 device cmp_pair sky130_fd_pr__nfet_01v8_lvt {w 7 l 0.3 nf 6 guard 1 topc 1 botc 1 viagt 100 viagb 100}
-device cmp_load sky130_fd_pr__res_high_po_0p69 {l 6.5 nx 6 guard 1 viagb 100}
+device cmp_load sky130_fd_pr__res_high_po_0p69 [list l $res_l nx 6 guard 1 viagb 100]
 device cmp_input sky130_fd_pr__nfet_01v8 {w 3 l 0.3 nf 2 guard 1 topc 1 botc 0 viagl 100 viagr 100}
 mos cmp_clock sky130_fd_pr__nfet_01v8 2 0.15 bottom
 mos cmp_cross_n sky130_fd_pr__nfet_01v8 3 0.15 top
@@ -183,15 +189,27 @@ for {set j 0} {$j <= 10} {incr j} {
 m2h $tail_strap -5.3 5.3 0.4
 pin VBN metal1 $left [expr {$tail_y - 4.235}] $right [expr {$tail_y - 4.005}]
 
+# Pair strips keep their metal1 only around their via and run on local interconnect
+# elsewhere, which takes most of the coupling between drain and tail strips.
+proc trim {x y} {
+    global pair_y
+    box [expr {$x - 0.16}]um [expr {$pair_y - 3.6}]um [expr {$x + 0.16}]um [expr {$pair_y + 3.6}]um
+    erase metal1
+    erase viali
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.34}] [expr {$x + 0.085}] [expr {$y + 0.34}]
+    rect metal1 [expr {$x - 0.115}] [expr {$y - 0.4}] [expr {$x + 0.115}] [expr {$y + 0.4}]
+}
+
 # input pair
-# Two mirrored islands of six fingers each, dummy A B B A dummy and dummy B A A B dummy,
-# A on VIN and B on VREF. Dummies have both sides on their own island's drain.
+# Two mirrored islands of six fingers each, dummy A A B B dummy and dummy B B A A dummy,
+# A on VIN and B on VREF. Each pair of like fingers shares its drain, so the island ends
+# and the dummies there are on TAIL and load neither output.
 set pad_top [expr {$pair_y + 3.775}]
 set pad_bottom [expr {$pair_y - 3.775}]
 set strap_tail [expr {$pair_y - 2.0}]
 set strap_outp [expr {$pair_y - 0.5}]
 set strap_outn [expr {$pair_y + 1.0}]
-foreach c [list -$pair_x $pair_x] order {{D A B B A D} {D B A A B D}} {
+foreach c [list -$pair_x $pair_x] order {{D A A B B D} {D B B A A D}} {
     set i 0
     foreach g $order {
         set x [expr {$c + ($i - 2.5) * 0.59}]
@@ -202,26 +220,28 @@ foreach c [list -$pair_x $pair_x] order {{D A B B A D} {D B A A B D}} {
         }
         incr i
     }
-    if {$c < 0} {set nets {OUTN OUTN TAIL OUTP TAIL OUTN OUTN}} else {set nets {OUTP OUTP TAIL OUTN TAIL OUTP OUTP}}
+    if {$c < 0} {set nets {TAIL TAIL OUTN TAIL OUTP TAIL TAIL}} else {set nets {TAIL TAIL OUTP TAIL OUTN TAIL TAIL}}
     set j 0
     foreach net $nets {
         set x [expr {$c + ($j - 3) * 0.59}]
         switch $net {
-            TAIL {via1 $x $strap_tail}
-            OUTP {via1 $x $strap_outp}
-            OUTN {via1 $x $strap_outn}
+            TAIL {set y $strap_tail}
+            OUTP {set y $strap_outp}
+            OUTN {set y $strap_outn}
         }
+        trim $x $y
+        via1 $x $y
         incr j
     }
 }
-m2h $strap_tail -3.6 3.6 0.4
-m2h $strap_outp [expr {$col_outp - 0.2}] 4.3 0.4
-m2h $strap_outn -4.3 [expr {-$col_outp + 0.2}] 0.4
-m2h $pad_bottom -2.8 3.4
+m2h $strap_tail -4.35 4.35 0.4
+m2h $strap_outp [expr {$col_outp - 0.2}] 2.0
+m2h $strap_outn -3.2 [expr {-$col_outp + 0.2}]
+m2h $pad_bottom -2.3 2.3
 pin VIN metal2 $left [expr {$pad_top - 0.15}] $right [expr {$pad_top + 0.15}]
 
 # tail to pair, and the reference input
-foreach x {-3.6 3.6} {
+foreach x {-3.0 3.0} {
     via2 $x $tail_strap
     via2 $x $strap_tail
     m3v $x $tail_strap $strap_tail
@@ -235,22 +255,22 @@ via2 0 $pad_bottom
 # Units from left: dummy, OUTP, OUTN, OUTN, OUTP, dummy. Each load is two half-length
 # units in series, joined at the bottom heads. Dummies are shorted head to head on VDDA.
 proc unit_x {k} {expr {($k - 2.5) * 1.17}}
-set head_bottom [expr {$res_y - 4.2}]
-set head_top [expr {$res_y + 4.05}]
+set head_bottom [expr {$res_y - $res_h - 1.03}]
+set head_top [expr {$res_y + $res_h + 0.88}]
 via1 [unit_x 1] $head_bottom
 via1 [unit_x 4] $head_bottom
 m2h $head_bottom [unit_x 1] [unit_x 4] 0.36
 m1h $head_bottom [unit_x 2] [unit_x 3] 0.4
 foreach k {0 5} {
-    m1v [unit_x $k] [expr {$res_y - 5.3}] [expr {$res_y + 5.3}] 0.4
+    m1v [unit_x $k] [expr {$res_y - $res_h - 2.13}] [expr {$res_y + $res_h + 2.13}] 0.4
 }
 foreach k {0 2 4 5} {
     via1 [unit_x $k] $head_top
 }
 m2h $head_top [unit_x 0] [unit_x 5] 0.4
-set jog [expr {$res_y + 6.85}]
+set jog [expr {$res_y + $res_h + 3.68}]
 foreach k {1 3} x [list $col_outp [expr {-$col_outp}]] {
-    m1v [unit_x $k] [expr {$res_y + 5.0}] $jog 0.4
+    m1v [unit_x $k] [expr {$res_y + $res_h + 1.83}] $jog 0.4
     via1 [unit_x $k] $jog
     m2h $jog [unit_x $k] $x
     via2 $x $jog
@@ -260,8 +280,14 @@ foreach k {1 3} x [list $col_outp [expr {-$col_outp}]] {
 set c1_in [expr {$n1_y + 2.87}]
 via2 $col_outp $strap_outp
 via2 [expr {-$col_outp}] $strap_outn
-m3v $col_outp $strap_outp $c1_in
-m3v [expr {-$col_outp}] $strap_outn $c1_in
+# Under the VDDA bus the outputs drop to metal2, which is further from metal4.
+set under [expr {[lindex $vdda 0] - 0.5}]
+foreach x [list $col_outp [expr {-$col_outp}]] strap [list $strap_outp $strap_outn] {
+    m3v $x $strap $under
+    via2 $x $under
+    rect metal2 [expr {$x - 0.15}] $under [expr {$x + 0.15}] $jog
+    m3v $x $jog $c1_in
+}
 
 # analog ground ring
 # The tail, pair and load rings are joined in metal1 and reach the VSSA bus over the tail.
@@ -269,7 +295,7 @@ foreach x {-4.5 4.5} {
     rect metal1 [expr {$x - 0.2}] [expr {$tail_y + 4.5}] [expr {$x + 0.2}] [expr {$pair_y - 4.2}]
 }
 foreach x {-3.5 3.5} {
-    rect metal1 [expr {$x - 0.2}] [expr {$pair_y + 4.2}] [expr {$x + 0.2}] [expr {$res_y - 5.8}]
+    rect metal1 [expr {$x - 0.2}] [expr {$pair_y + 4.2}] [expr {$x + 0.2}] [expr {$res_y - $res_h - 2.63}]
 }
 
 # latch clock and tail switch
@@ -457,10 +483,6 @@ foreach s {-1 1} {
 
 # supply buses
 # metal4, full width so that slices join; widths and drops are in the design notes
-set vssa {0.6 10.6}
-set vdda {22.0 32.0}
-set vss {34.2 49.2}
-set vddd {50.2 65.2}
 pin VSSA metal4 $left [lindex $vssa 0] $right [lindex $vssa 1]
 pin VDDA metal4 $left [lindex $vdda 0] $right [lindex $vdda 1]
 pin VSS metal4 $left [lindex $vss 0] $right [lindex $vss 1]
