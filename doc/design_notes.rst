@@ -439,6 +439,76 @@ Wiring capacitance
 
 Most of the capacitance at each T_k belongs to the tap capacitor itself, between its poly fingers and its VSSA source and drain strips. A scratch Magic extraction of the capacitor cell alone gives 16.2 fF of it. The remaining 3.6 fF is the gate's comparator-side wiring and the 14.5 um of metal2 from the gate to the top edge of the core. The route from the top edge to the preamp lies outside the core and is not in the extraction.
 
+Comparator slice
+~~~~~~~~~~~~~~~~
+
+One comparator is drawn by ``layout/comparator.tcl`` as a slice 24.84 um wide (the tap pitch) and 76.4 um high (1,897.8 um2). The same script places 15 slices side by side as ``comparator_row`` (372.6 by 76.4 um), which sits on the top edge of refcore with slice k over tap k. ``make layout`` writes both cells and their GDS copies into ``build/layout``, and ``doc/comparator.png`` shows the slice. Positions below are in the slice's own frame, whose origin is the middle of its bottom edge.
+
+The preamp fills the lower 33.4 um, under 81/53, with every substrate tie on VSSA. From the bottom up it holds the tail (one ten-finger 8/1 device whose gate contacts are the VBN rail), the input pair and the load resistors. The pair is one row of two mirrored islands, dummy A A B B dummy and dummy B B A A dummy, with A on VIN and B on VREF, so each input device has four 7/0.3 fingers about a common centroid. Like fingers share their drain, so the island ends and the four dummies are on TAIL. The loads are six res_high_po_0p69 units in one array, dummy A B B A dummy, where each load is two 5.97 um units in series joined at their lower heads. The dummy units are shorted head to head on VDDA. The pair strips run on local interconnect and keep metal1 only around their via to the metal2 straps.
+
+The latches sit above the preamp on VSS, outside the marker. The StrongARM's input pair is one two-finger device on the centre line with the clocked tail switch below it. Its cross-coupled NMOS, cross-coupled PMOS and the four reset PMOS devices are mirrored about the centre line, and so are the output inverters and the two NAND gates of the SR latch. Each device has its own guard ring, and the rings of a row abut, so the ring sides carry the row's supply out to metal3 spines at both slice edges. The QB dummy (kit cell buf_1 with a tap cell) is placed at the top, and the kit cells are kept as instances. Signals run on metal2 along the channels between device rows and cross the rows on metal3.
+
+Supply buses
+   The four supplies run on metal4 from edge to edge and are strapped down in every slice. The widths come from the kit's metal4 sheet resistance (rm4, 0.047 ohm/sq typical and 0.056 ohm/sq at res_high), with a row of 15 slices fed at its middle. VDDA and VSSA carry 0.1 mA a slice (1.5 mA for the row). VDDD and VSS are sized for a peak of 0.3 mA a slice, when all 15 latches fire at once, so that the drop averaged over the 15 slices at that peak stays under 0.5 mV. The drop at the row ends then reaches 0.65 mV at the peak.
+
+   ========  =====  ================  ============  =================  ==================
+   Bus       Layer  Height (um)       Width (um)    End drop, typical  End drop, res_high
+   ========  =====  ================  ============  =================  ==================
+   VSSA      m4     0.6 to 10.6       10            0.327 mV           0.389 mV
+   VDDA      m4     22.0 to 32.0      10            0.327 mV           0.389 mV
+   VSS       m4     45.6 to 60.6      15            0.654 mV (peak)    0.779 mV (peak)
+   VDDD      m4     61.1 to 76.1      15            0.654 mV (peak)    0.779 mV (peak)
+   ========  =====  ================  ============  =================  ==================
+
+   The averaged drop of VDDD and VSS at the peak is 0.436 mV (0.519 mV at res_high). The figures are hand calculations with the sheet resistance at 30 C. Its temperature coefficient (3.424e-3/K) raises them by a third at 125 C.
+
+Ports
+   Every port is labelled in the top cell. VREF lands where refcore's T pins leave its top edge, so a slice placed over tap k takes T_k without a route.
+
+   ======  ======  ===========================================
+   Port    Layer   Position
+   ======  ======  ===========================================
+   VREF    metal2  bottom edge, x = 0, 0.3 um wide
+   Q       metal3  top edge, x = -0.655 um, 0.3 um wide
+   VIN     metal2  rail from edge to edge, y = 18.425 to 18.725
+   VBN     metal1  rail from edge to edge, y = 0.88 to 1.11
+   CLK     metal2  rail from edge to edge, y = 46.65 to 46.95
+   VSSA    metal4  bus, y = 0.6 to 10.6
+   VDDA    metal4  bus, y = 22.0 to 32.0
+   VSS     metal4  bus, y = 45.6 to 60.6
+   VDDD    metal4  bus, y = 61.1 to 76.1
+   ======  ======  ===========================================
+
+   In ``comparator_row`` slice k is centred at x = 24.84 (k - 8) um, and its VREF and Q pins are labelled T_k and Q_k. The rails and buses are labelled once across the row.
+
+Checks
+   ``signoff run -j 2 signoff/comparator.toml`` ends SIGNOFF PASS. The slice and the row have no error in the kit's KLayout deck or in Magic's full rules, and both match their schematics in LVS. The slice extracts 59 devices (25 nfet_01v8, 12 nfet_01v8_lvt with the four pair dummies, 14 pfet_01v8, the two pfet_01v8_hvt of buf_1 and six res_high_po units with the two dummies) and 182 fF of wiring capacitance. The row offset_sigma gives 3.03 mV over 30 fixed-seed samples at tt on the extracted slice. The bias is the deck's own schematic there, because a listed cell without a layout holds the row to the schematic only.
+
+   The preamp on the extracted slice was checked at ss_hot, where its bandwidth is lowest, with a scratch copy of ``tb/preamp.spice`` that leaves out the tail-margin probe (the extracted netlist renames the tail device). Each output carries 9.5 fF of wiring.
+
+   ===========  ===========  ===========
+   ss_hot       Schematic    Extracted
+   ===========  ===========  ===========
+   gain         5.97         5.94
+   bandwidth    1.355 GHz    0.817 GHz
+   output cm    1.203 V      1.206 V
+   ===========  ===========  ===========
+
+Dummies on the preamp outputs
+   The pair was first drawn as dummy A B B A dummy and dummy B A A B dummy. With shared diffusion every island of that order ends in a drain, so its end dummies sat on OUTN and OUTP. LVS keeps such a dummy, so the schematic carried it too, and the two 7/0.3 dummies on each output cut the bandwidth of ``preamp`` at ss_hot on the schematic from 1.134 to 0.687 GHz. The islands are now dummy A A B B dummy and dummy B B A A dummy, which keeps the common centroid in pairs of fingers and puts the island ends and the dummies on TAIL. The schematic carries the dummies on TAIL.
+
+Load resistance high after the split
+   Two 6.5 um units in series have twice the contact heads of the 13 um unit they replace. On the extracted slice the output common mode at ss_hot was 1.175 V, under the 1.2 V floor. The units are now 5.97 um long, and the schematic draws the same two units, so LVS and simulation see the drawn load (1.203 V on the schematic, 1.206 V extracted).
+
+Output wiring three to six times the estimate
+   The first extraction gave 17.3 fF on each preamp output against the 3 fF estimate. With the dummies moved it gave 14.2 fF and 0.649 GHz at ss_hot. Most of the rest was the coupling between the pair's drain strips and the tail strips beside them, and the output columns under the metal4 buses. The pair strips now carry metal1 only around their vias, the outputs drop to metal2 under the VDDA bus, and the VSS and VDDD buses moved above the output route, which gave 9.5 fF and 0.817 GHz. The margin to the 0.8 GHz floor is small, and it rests on the latch input staying as it is.
+
+Integer division in the layout script
+   Widths written as whole numbers (w 1, w 2, w 3) were halved by Tcl's integer division, so the source ties of those devices landed on their drains. LVS showed LATP, LATN, DP and DN on VDDD. Every half in the script is now taken with 2.0.
+
+Kit cells flattened into the slice
+   Flattened, buf_1 and its tap cell lost the standard-cell marker that Magic derives from the cell boundary, and Magic's full rules then reported licon.11 at six contacts of buf_1. The kit cells stay instances in the slice.
+
 Stretch benches
 ---------------
 
