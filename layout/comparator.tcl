@@ -43,7 +43,7 @@ proc place {cell x y} {
 
 # Single-finger devices have their gate contact on one side and their source and drain
 # strips leave on the other. The generator shifts the diffusion away from the contact.
-# Each entry: kind, w, l, gate side (top or bottom).
+# Halves are taken with 2.0, because Tcl halves a whole-number width to an integer.
 array set shape {}
 proc mos {cell kind w l side} {
     global shape
@@ -252,8 +252,8 @@ m3v 0 0.5 $pad_bottom
 via2 0 $pad_bottom
 
 # loads
-# Units from left: dummy, OUTP, OUTN, OUTN, OUTP, dummy. Each load is two half-length
-# units in series, joined at the bottom heads. Dummies are shorted head to head on VDDA.
+# Units from left: dummy, OUTP, OUTN, OUTN, OUTP, dummy. Each load is two units in series,
+# joined at the bottom heads. Dummies are shorted head to head on VDDA.
 proc unit_x {k} {expr {($k - 2.5) * 1.17}}
 set head_bottom [expr {$res_y - $res_h - 1.03}]
 set head_top [expr {$res_y + $res_h + 0.88}]
@@ -375,8 +375,8 @@ m2h $c1_latn -2.12 [expr {-$col_latp}]
 m2h $c1_latp $col_latp 2.12
 pin CLK metal2 $left [expr {$clk_rail - 0.15}] $right [expr {$clk_rail + 0.15}]
 
-# output buffers and SR latch, nmos
-# Left to right from the centre: SR stack (Q side), SR foot, second and first buffer.
+# output buffers and SR latch
+# Outward from the centre: SR stack device, SR foot, second and first buffer.
 set c3_s [expr {$n2_y + 1.665}]
 set c3_v [expr {$n2_y + 2.165}]
 set c3_q [expr {$n2_y + 2.665}]
@@ -413,9 +413,10 @@ foreach side {-1 1} {
     lassign [geometry cmp_p_top [expr {$s * 0.875}] $p2_y] l r bottom_p
 
     # inverter outputs straight up, and the SR output
-    foreach x {4.375 6.125} col [list $col_setb $col_set] {
+    lassign [geometry cmp_buf_n 0 $n2_y] l r top_buf
+    foreach x {4.375 6.125} {
         set xs [expr {$s * ($x - 0.22)}]
-        m1v $xs 56.0 $bottom_p
+        m1v $xs $top_buf $bottom_p
         via12 $xs $c3_v
     }
     set xq [expr {$s * 0.655}]
