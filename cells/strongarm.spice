@@ -5,7 +5,7 @@ xm0 TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 
 * input pair
 xm1 DP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.435 pd=6.58 ps=3.29 $ 0.9 um2 for matching, held narrow because its overlap loads the preamp
-xm2 DN INN TAIL VSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xm2 DN INN TAIL VSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.435 pd=6.58 ps=3.29 $ drawn beside xm1 on one shared tail strip
 
 * cross-coupled pairs
 xm3 LATP LATN DP VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide for matching, minimum length for fast regeneration
