@@ -56,7 +56,7 @@ flow:
 # The model reads VIN both on its changes and at the clock edges, which Verilator's SYNCASYNCNET
 # takes for a flip-flop with an asynchronous input.
 MODEL_BENCHES := model_search model_sine
-MODEL_SOURCES := model/littap.sv rtl/encoder.sv
+MODEL_SOURCES := model/littap_parameters.sv model/littap.sv rtl/encoder.sv
 
 model: $(addprefix $(MODEL_DIR)/,$(MODEL_BENCHES))
 

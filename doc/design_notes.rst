@@ -538,7 +538,7 @@ The CPU time of each run is within 2 s of its wall time. The other three corners
 Model
 -----
 
-``model/littap.sv`` is a real-number model of the converter for Verilator. Comparator k decides on vin(t - delay_k) > tap_k + offset_k at the rising edge of CLK, and ``rtl/encoder.sv`` is instantiated to turn the 15 decisions into DOUT. ``make model`` builds it with its two testbenches into ``build/model``. The model keeps the last 2 ns of VIN, so a comparator can sample before or after the clock edge. Its decisions are written 1 ns after the edge, so every delay must lie within 1 ns of zero.
+``model/littap.sv`` is a real-number model of the converter for Verilator. Comparator k decides on vin(t - delay_k) > tap_k + offset_k at the rising edge of CLK, and ``rtl/encoder.sv`` is instantiated to turn the 15 decisions into DOUT. The parameter file is read by the package in ``model/littap_parameters.sv``. ``make model`` builds the model with its two testbenches into ``build/model``. The model keeps the last 2 ns of VIN, so a comparator can sample before or after the clock edge. Its decisions are written 1 ns after the edge, so every delay must lie within 1 ns of zero.
 
 .. list-table::
    :header-rows: 1
@@ -587,7 +587,7 @@ Latency checked on the transistors
    In ``convert`` at tt (``signoff sim signoff/littap.toml convert --corner tt``, schematic comparators, extracted core, kit-cell encoder), the input steps to code 0 at 154 ns. The first sampling edge of the latch clock after the step is at 156.42 ns, and DOUT changes at 162.63 ns, 0.2 ns after the falling edge at 162.44 ns, so the code appears on the falling edge 1.5 cycles after its sampling edge. The model's DOUT changes on the same falling edge of CLK, 6.0 ns after the sampling edge, and the benches read it at the second rising edge after sampling.
 
 Parameter file read with ``$sscanf``
-   Verilator's ``$sscanf`` returns -1 when a line ends before every conversion is made, whatever was matched, so a count could not tell a short line from a full one. The model now splits each line into words and checks the index and the number character by character.
+   Verilator's ``$sscanf`` returns -1 when a line ends before every conversion is made, whatever was matched, so a count could not tell a short line from a full one. The reader (package ``littap_parameters`` in ``model/littap_parameters.sv``) therefore splits each line into words and checks the index and the number character by character.
 
 Control loops in ngspice
    In ``@vref$&k[dc]`` ngspice reads ``$&k[dc]`` as an element of the vector k, and ``@$name[dc]`` crashed ngspice 45. ``echo`` also prints only six significant digits. Every searched input is therefore an ideal source at its base level (tap, threshold or ideal transition) in series with a source that carries only the trial, which is altered by name (``alter vin$&k dc = ...``) and printed relative to its base. The search windows are held in the const plot, one scalar per circuit (``low$&k``).

@@ -24,7 +24,7 @@ if {[dict get $bench checks] < 1} {
 
 # slow ramp through the model with ideal parameters
 run $folder/verilator_model.log verilator --binary --timing -Wno-SYNCASYNCNET --top-module model_ramp_tb \
-    -Mdir $folder/verilator_model -o model_ramp_tb tb/model_ramp_tb.sv model/littap.sv rtl/encoder.sv
+    -Mdir $folder/verilator_model -o model_ramp_tb tb/model_ramp_tb.sv model/littap_parameters.sv model/littap.sv rtl/encoder.sv
 run $folder/model_ramp.log $folder/verilator_model/model_ramp_tb +params=tests/cases/model_ideal.txt
 set ramp [measure::read_log $folder/model_ramp.log {checks failures}]
 if {[dict get $ramp checks] < 256} {

@@ -78,7 +78,7 @@ The preamp gain row is still unmet and stands in `signoff/pending`.
 | cells/ | one subcircuit a file: refcore, bias, preamp, strongarm, srlatch, and the parents comparator, core (the analog core with its clock driver) and littap (core and encoder) |
 | layout/refcore.tcl | the Magic script that draws the reference core from the PDK's device generators |
 | rtl/encoder.sv | bubble-correcting thermometer-to-binary encoder: majority vote and a binary search of the voted code |
-| model/littap.sv | the real-number model of the converter for Verilator, around the encoder RTL |
+| model/littap.sv, model/littap_parameters.sv | the real-number model of the converter for Verilator, around the encoder RTL, and the package that reads its parameter file |
 | flow/ | the encoder through the stock OpenROAD flow on sky130hd (run.tcl, config.mk, constraint.sdc, post_cts.tcl) |
 | scripts/synth.tcl, scripts/cdl.tcl | Yosys synthesis to sky130_fd_sc_hd and OpenROAD's write_cdl, which writes build/encoder/encoder.spice |
 | tb/ | ngspice testbenches (harness.spice includes the sources, clock and loads that the converter benches share), the encoder's Verilator and Icarus benches and the model's testbenches |
