@@ -7,10 +7,13 @@ LAYOUT_DIR := build/layout
 MODEL_DIR := build/model
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: encoder cosim layout model picture datasheet lock clean test sine logic signoff crossings mismatch-ramp flow
+.PHONY: bench encoder cosim layout model picture datasheet lock clean test sine logic signoff crossings mismatch-ramp flow
 .DELETE_ON_ERROR:
 
 encoder: $(ENCODER_DIR)/encoder.spice
+
+# everything that signoff sim needs for any bench
+bench: encoder cosim layout model
 
 cosim: $(ENCODER_DIR)/encoder.vvp
 
@@ -72,7 +75,7 @@ test: model
 	tclsh tests/datasheet.test
 	tclsh tests/model.test
 
-sine: encoder cosim layout
+sine: bench
 	signoff sim signoff/littap.toml sine --corner tt
 
 # datasheet tables and plots from the last sign-off run of littap
@@ -85,7 +88,7 @@ logic: encoder
 	SIGNOFF_DIR=build/logic tclsh scripts/logic.tcl
 
 # every configuration; SIGNOFF OPEN passes, SIGNOFF FAIL stops the build
-signoff: encoder cosim layout model
+signoff: bench
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # outside CI: block benches and convert at the crossings of the corner ranges

@@ -18,7 +18,7 @@ Fifteen comparators see the same near-Nyquist input, so their kickback and feedt
 
 ## Results
 
-All figures below come from one clean-clone run of `.ci/run` on this commit's netlists (`signoff run signoff/littap.toml` and `signoff run signoff/refcore.toml`, ngspice with the gear method and KLU). The converter benches simulate the reference core as extracted from its layout (capacitance only) with schematic comparators, bias and clock driver as its load, and `signoff` labels those rows "on the schematic" even so. `gates` also simulates the extracted core, in both configurations. `preamp`, `bias` and `offset` are schematic benches. `ramp` and `sine300` run the encoder as its RTL through d_cosim, and `convert` and `sine` run it as kit-cell transistors. `agreement` and `sndr` rest on the real-number model, whose parameters come from block simulations at the bench's corner on the same netlists. The typical corner is tt, 1.80 V, 27 C, and the worst is taken over the five corners of `signoff/corners.toml` (tt, ss_cold, ss_hot, ff_cold, ff_hot). A single bench at tt is `signoff sim signoff/littap.toml BENCH --corner tt`. doc/datasheet.rst gives every row with its least, typical and greatest figure.
+All figures below come from one clean-clone run of `.ci/run` on this commit's netlists (`signoff run signoff/littap.toml` and `signoff run signoff/refcore.toml`, ngspice with the gear method and KLU). The converter benches simulate the reference core as extracted from its layout (capacitance only) with schematic comparators, bias and clock driver as its load, and `signoff` labels those rows "on the schematic" even so. `gates` also simulates the extracted core, in both configurations. `preamp`, `bias` and `offset` are schematic benches. `ramp` and `sine300` run the encoder as its RTL through d_cosim, and `convert` and `sine` run it as kit-cell transistors. `agreement` and `sndr` rest on the real-number model, whose parameters come from block simulations at the bench's corner on the same netlists. The typical corner is tt, 1.80 V, 27 C, and the worst is taken over the five corners of `signoff/corners.toml` (tt, ss_cold, ss_hot, ff_cold, ff_hot). A single bench at tt is `make bench` (once, for the encoder netlist, its RTL for d_cosim, the drawn layout and the model) followed by `signoff sim signoff/littap.toml BENCH --corner tt`. doc/datasheet.rst gives every row with its least, typical and greatest figure.
 
 | Row | Bench | At tt | Worst of five corners | Limit | Status |
 |---|---|---|---|---|---|
@@ -109,6 +109,7 @@ The tests of the measurement scripts:
 
 | Target | Does |
 |---|---|
+| `make bench` | builds what every bench needs: the encoder netlist, its RTL for d_cosim, the layout and the model |
 | `make sine` | the converter on the near-Nyquist sine at tt alone |
 | `make layout` | draws build/layout/refcore.mag and .gds |
 | `make picture` | renders doc/refcore.png from the layout |
