@@ -37,3 +37,13 @@ foreach instant $instants code $codes {
     incr errors [expr {$code != $expected}]
 }
 measure::report code_errors $errors
+
+# DOUT at the load flip-flops, from the same decisions on
+set level [expr {0.5 * [lindex [measure::column $table v(vsup)] 0]}]
+set dout {}
+foreach bit $bits {
+    lappend dout [measure::column $table $bit]
+}
+lassign [measure::capture_margins $times [measure::column $table v(clk)] $dout $level [lindex $instants 0]] setup hold
+measure::report dout_setup_ns [expr {$setup * 1e9}]
+measure::report dout_hold_ns [expr {$hold * 1e9}]

@@ -403,6 +403,47 @@ proc measure::codes_at {table bits instants delay} {
     return $found
 }
 
+# Setup and hold of bits captured on the rising edges of a clock, the least over every change
+# of every bit from start on. A change counts only with a rising edge on both sides of it.
+proc measure::capture_margins {times clock bits level start} {
+    set edges [crossings $times $clock $level rise]
+    set setup {}
+    set hold {}
+    foreach values $bits {
+        if {[llength $values] != [llength $times]} {
+            error "a bit has [llength $values] values for [llength $times] times"
+        }
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "'$value' is not a number"
+            }
+        }
+        foreach change [concat [crossings $times $values $level rise] [crossings $times $values $level fall]] {
+            if {$change < $start} {
+                continue
+            }
+            set before ""
+            set after ""
+            foreach edge $edges {
+                if {$edge <= $change} {
+                    set before $edge
+                } else {
+                    set after $edge
+                    break
+                }
+            }
+            if {$before ne "" && $after ne ""} {
+                lappend setup [expr {$after - $change}]
+                lappend hold [expr {$change - $before}]
+            }
+        }
+    }
+    if {[llength $setup] == 0} {
+        error "no bit changes between two rising clock edges after $start s"
+    }
+    list [tcl::mathfunc::min {*}$setup] [tcl::mathfunc::min {*}$hold]
+}
+
 # supply power as a buffer on the same supply would draw it
 proc measure::power {table currents start stop} {
     set times [column $table time]

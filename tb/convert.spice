@@ -19,10 +19,10 @@ vin vin_source 0 pwl(0 1.2 153.9n 1.2 154n 0.91875 161.9n 0.91875 162n 1.48125 1
 
 .control
 set num_threads=1
-save v(vsup) v(xdut.xcore.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(vin_source) v(vrefp_source) v(vrefn_source)
+save v(vsup) v(clk) v(xdut.xcore.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(vin_source) v(vrefp_source) v(vrefn_source)
 tran 40p 292n 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata convert.txt v(vsup) v(xdut.xcore.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(vin_source) v(vrefp_source) v(vrefn_source)
+wrdata convert.txt v(vsup) v(clk) v(xdut.xcore.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(vin_source) v(vrefp_source) v(vrefn_source)
 .endc
 .end

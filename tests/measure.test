@@ -404,17 +404,38 @@ proc convert_extra {t} {
     list $vin [expr {1.5 * $up}] [expr {0.9 * $up}]
 }
 
-test convert-script {one wrong code among 32} -body {
+# the load flip-flops' clock beside the latch clock, both from clock_at
+proc with_load_clock {rows} {
+    set found {}
+    foreach row $rows {
+        lappend found [linsert $row 2 [lindex $row 2]]
+    }
+    return $found
+}
+
+# DOUT steps 6.2 or 6.225 ns after a latch edge, as the 25 ps grid rounds it, so it changes
+# at least 1.8 ns ahead of the next rising edge and 2.175 ns after the last one.
+test convert-script {one wrong code among 32, and DOUT's setup and hold at the next edges} -body {
     set folder [makeDirectory convert]
     write_record [file join $folder convert.txt] \
-        {time v(vsup) v(xdut.xcore.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(vin_source) v(vrefp_source) v(vrefn_source)} \
-        [converter_rows 70 convert_code convert_extra]
+        {time v(vsup) v(clk) v(xdut.xcore.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(vin_source) v(vrefp_source) v(vrefn_source)} \
+        [with_load_clock [converter_rows 70 convert_code convert_extra]]
     run_script convert $folder
-} -result {0 {code_errors = 1}}
+} -result {0 {code_errors = 1
+dout_setup_ns = 1.8
+dout_hold_ns = 2.175}}
 
 test convert-script-missing {a run without its record fails} -body {
     lindex [run_script convert [makeDirectory empty]] 0
 } -result 1
+
+test convert-script-no-clock {a record without the load clock fails} -body {
+    set folder [makeDirectory convert_no_clock]
+    write_record [file join $folder convert.txt] \
+        {time v(vsup) v(xdut.xcore.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(vin_source) v(vrefp_source) v(vrefn_source)} \
+        [converter_rows 70 convert_code convert_extra]
+    run_script convert $folder
+} -match glob -result {1 {*no column v(clk)*}}
 
 proc ramp_input {t} {
     expr {0.88 + 0.64 * ($t - 52e-9) / (272 * 4e-9)}
@@ -692,6 +713,95 @@ test log-garbled {a count that is not a whole number fails} -body {
 test log-no-file {a missing log fails} -body {
     measure::read_log /nonexistent/run.log failures
 } -returnCodes error -match glob -result {*no log*}
+
+# setup and hold at a capture clock
+
+# a 250 MHz clock rising through 0.9 V at 1, 5, 9 ... ns and falling at 2.2, 6.2 ... ns, and
+# bits stepping through 0.9 V at the given times, on the union of their corner points
+proc capture_record {changes} {
+    set clock {}
+    for {set k 0} {$k < 5} {incr k} {
+        set rise [expr {4e-9 * $k + 1e-9}]
+        set fall [expr {$rise + 1.2e-9}]
+        lappend clock [expr {$rise - 50e-12}] 0.0 [expr {$rise + 50e-12}] 1.8 \
+            [expr {$fall - 50e-12}] 1.8 [expr {$fall + 50e-12}] 0.0
+    }
+    set signals [list [concat 0.0 0.0 $clock 20e-9 0.0]]
+    foreach bit $changes {
+        set points {0.0 0.0}
+        set level 0.0
+        foreach change $bit {
+            set next [expr {1.8 - $level}]
+            lappend points [expr {$change - 20e-12}] $level [expr {$change + 20e-12}] $next
+            set level $next
+        }
+        lappend signals [concat $points 20e-9 $level]
+    }
+    set times {}
+    foreach signal $signals {
+        foreach {t value} $signal {
+            lappend times $t
+        }
+    }
+    set times [lsort -real -unique $times]
+    set columns {}
+    foreach signal $signals {
+        set corners {}
+        set values {}
+        foreach {t value} $signal {
+            lappend corners $t
+            lappend values $value
+        }
+        set column {}
+        foreach t $times {
+            lappend column [measure::at $corners $values $t]
+        }
+        lappend columns $column
+    }
+    list $times [lindex $columns 0] [lrange $columns 1 end]
+}
+
+proc margins {changes start} {
+    lassign [capture_record $changes] times clock bits
+    measure::capture_margins $times $clock $bits 0.9 $start
+}
+
+test capture-known {a change 1.3 ns before a rising edge and one 1.6 ns after} -body {
+    # on the falling edges these would read 2.5 and 0.4 ns, and on doubled times 2.6 and 3.2 ns
+    lassign [margins {{3.7e-9 10.6e-9}} 0.0] setup hold
+    list [near $setup 1.3e-9 1e-12] [near $hold 1.6e-9 1e-12]
+} -result {1 1}
+
+test capture-both-orders {the least setup and the least hold, from different bits, in either order} -body {
+    lassign [margins {{4.2e-9} {7.5e-9}} 0.0] setup hold
+    lassign [margins {{7.5e-9} {4.2e-9}} 0.0] setup_swapped hold_swapped
+    list [near $setup 0.8e-9 1e-12] [near $hold 2.5e-9 1e-12] \
+        [near $setup_swapped 0.8e-9 1e-12] [near $hold_swapped 2.5e-9 1e-12]
+} -result {1 1 1 1}
+
+test capture-start {a change before the start is left out} -body {
+    lassign [margins {{1.5e-9 7.5e-9}} 3e-9] setup hold
+    list [near $setup 1.5e-9 1e-12] [near $hold 2.5e-9 1e-12]
+} -result {1 1}
+
+test capture-no-edge {a clock that never rises fails} -body {
+    lassign [capture_record {{3.7e-9}}] times clock bits
+    measure::capture_margins $times [lrepeat [llength $times] 0.0] $bits 0.9 0.0
+} -returnCodes error -match glob -result {no bit changes between two rising clock edges*}
+
+test capture-no-change {bits that never change fail} -body {
+    margins {{}} 0.0
+} -returnCodes error -match glob -result {no bit changes*}
+
+test capture-garbled {a garbled value fails} -body {
+    lassign [capture_record {{3.7e-9}}] times clock bits
+    measure::capture_margins $times $clock [list [lreplace [lindex $bits 0] 5 5 0.9x]] 0.9 0.0
+} -returnCodes error -match glob -result {'0.9x' is not a number}
+
+test capture-short {a bit with fewer values than times fails} -body {
+    lassign [capture_record {{3.7e-9}}] times clock bits
+    measure::capture_margins $times $clock [list [lrange [lindex $bits 0] 1 end]] 0.9 0.0
+} -returnCodes error -match glob -result {a bit has * values for * times}
 
 # worst of a set
 
