@@ -69,26 +69,81 @@ Two readings of the tail margin
    ff_hot       0.225
    ===========  ===========
 
+Output common mode binds at the upper input
+   ``preamp`` takes the output common mode with the input and the reference both at 0.9 V and both at 1.5 V, and prints the lower of the two as output_cm_v. The upper end binds at every corner. The pair's common source follows the input, so the tail's drain-source voltage rises by about 0.6 V over the range, and through the tail's output resistance its current rises by about 5%. The loads then drop more, and the outputs sit about 20 mV lower at 1.5 V than at 0.9 V. The figures below are from a scratch copy of ``tb/preamp.spice`` that also printed both ends and the tail current (``signoff sim signoff/littap.toml preamp`` at each corner, schematic). In each run output_cm_v was the 1.5 V figure.
+
+   ===========  ==============  ==============  ================  ================
+   Corner       cm at 0.9 V     cm at 1.5 V     tail at 0.9 V     tail at 1.5 V
+   ===========  ==============  ==============  ================  ================
+   tt           1.4647 V        1.4457 V        100.9 uA          106.6 uA
+   ss_cold      1.2620 V        1.2374 V        98.8 uA           105.6 uA
+   ss_hot       1.2228 V        1.2030 V        100.9 uA          105.9 uA
+   ff_cold      1.6976 V        1.6794 V        100.6 uA          107.1 uA
+   ff_hot       1.6660 V        1.6513 V        102.9 uA          107.8 uA
+   ===========  ==============  ==============  ================  ================
+
 Preamp gain below 6
-   The load drop is capped by the output common-mode floor of 1.2 V, which binds at ss_hot (1.62 V, high resistors), so the drop there is about 0.42 V. With a fixed tail current, the drop at ff_hot is smaller by the resistor spread, about 0.32 V, because the res_high_po sheet resistance is 277 ohm at the low corner against 370 ohm at the high one. The gain is gm/Id times the drop times ro/(R + ro). For the first pair (20/0.2), a scratch operating point at ff_hot gives gm/Id of 16.4 and ro of 33 kohm against 6.3 kohm, which with the 0.32 V drop gives about 4.4, as ``preamp`` does. The row needs about 19 for gm/Id times the ro factor at 125 C, close to the weak-inversion limit of about 22. Three attempts were made, each run as ``signoff sim signoff/littap.toml preamp --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` on the schematic. Attempts 2 and 3 ran on a copy of the project with the change, which was not kept.
+   The gain is gm/Id times the load drop times ro/(R + ro), where the drop is the load resistance times half the tail current. The drop is capped by the output common-mode floor of 1.2 V, which binds at ss_hot (1.62 V, high resistors). With a fixed tail current the drop at ff_hot is smaller by the resistor spread, because the kit gives res_high_po a sheet resistance of 277 ohm at the low corner against 370 ohm at the high one. For the first pair (20/0.2), a scratch operating point at ff_hot gave gm/Id of 16.4 and ro of 33 kohm against 6.3 kohm, which with a 0.32 V drop gives about 4.4, as ``preamp`` did.
 
-   Attempt 1 (kept). The pair was widened and lengthened to 28/0.3 (8.4 um2), deeper in weak inversion and with a higher ro, and the bias cascode follows it at 5.6/0.3. The limit is the signal feedthrough into the tap, which grows with the pair. At 123.05 MHz a scratch AC run gives 29.5 uA/V into the reference input against 16.9 uA/V for the first pair, 1.74 times as much. A 32/0.3 pair reached only 4.97 at ff_hot for 2.0 times the feedthrough. With the 28/0.3 pair, ``signoff sim signoff/littap.toml sine --corner tt -j 1`` gives a tap-8 error of 3.68 mV and a ladder ripple of 0.78 mV, against 2.06 mV and 0.51 mV for the first pair in the same bench. ``sine`` was run at tt alone, so the other corners of the tap-error row are still to be run with this pair.
+   The pair was then widened and lengthened to 28/0.3 (8.4 um2), deeper in weak inversion and with a higher ro, and the bias cascode follows it at 5.6/0.3. The cost is the signal feedthrough into the tap, which grows with the pair. At 123.05 MHz a scratch AC run gave 29.5 uA/V into the reference input against 16.9 uA/V for the first pair, 1.74 times as much. With the 28/0.3 pair, ``signoff sim signoff/littap.toml sine --corner tt -j 1`` gave a tap-8 error of 3.68 mV and a ladder ripple of 0.78 mV, against 2.06 mV and 0.51 mV for the first pair in the same bench.
 
-   Attempt 2 (not kept). The unused power was spent on a 150 uA tail (fifteen units), with the pair at 42/0.3 to keep its current density and 4.4 kohm loads (l = 8.3 um) to keep the floor at ss_hot. When the current, the width and the load conductance scale together, neither gm/Id, nor the drop, nor the ro factor changes, so the gain stays the same. Only the bandwidth rises. The power rises by 1.35 mW at tt, and the pair's area and feedthrough by half.
+   With a fixed IBIAS the gain at ff_hot is bounded near 5.4, whatever the loads. The figures for the bound come from a scratch copy of ``tb/preamp.spice`` that also printed the tail current, the drop and the pair's gm/Id and ro at each operating point (``signoff sim signoff/littap.toml preamp`` at each corner, schematic, 28/0.3 pair).
 
-   Attempt 3 (not kept). IBIAS was scaled with the res_high_po sheet resistance in the bench (17.57 uA at the ss corners, 20 uA at tt, 23.47 uA at the ff corners), as a current made from a fixed voltage across a res_high_po would be. The tail current then tracks 1/R, the load drop no longer depends on the resistor corner, and the loads could be lengthened to 14.8 um (7.5 kohm) with the floor still met at ss_hot. This closes the row at every corner. It was not kept, because the macro is specified with a fixed bench current of 20 uA, which this would change. The tails would then carry 88 uA at the ss corners and 117 uA at the ff corners.
+   - At ss_hot the floor holds the drop at the 1.5 V input to 1.62 - 1.2 = 0.420 V. The tail carries 105.9 uA there and 103.8 uA at the 1.2 V input where the gain is taken, so the drop at 1.2 V is at most 0.420 x 103.8 / 105.9 = 0.412 V.
+   - With its heads, a 13.0 um load is 6.10 kohm at ff_hot and 7.88 kohm at ss_hot, a ratio of 0.774 (0.75 for the sheet alone).
+   - The row bias_tail_error holds each tail within 5% of five times IBIAS, so with a fixed IBIAS the tail at ff_hot can be up to 1.05 / 0.95 = 1.105 times the tail at ss_hot.
+   - At ff_hot the pair has gm/Id of 16.4 and ro of 77.7 kohm against 6.10 kohm, so gm/Id times ro/(R + ro) is 16.4 x 0.927 = 15.2.
 
-   =======  ===========  ===========  ===========
-   Corner   attempt 1    attempt 2    attempt 3
-   =======  ===========  ===========  ===========
-   tt       6.26         6.27         6.97
-   ss_cold  7.51         7.52         7.64
-   ss_hot   5.97         5.97         6.07
-   ff_cold  6.17         6.18         7.66
-   ff_hot   4.90         4.89         6.12
-   =======  ===========  ===========  ===========
+   The drop at ff_hot is then at most 0.412 x 0.774 x 1.105 = 0.352 V, and the gain at most 15.2 x 0.352 = 5.36. With the tails as they are (105.7 uA at ff_hot, 1.018 times the ss_hot tail) the same product is about 4.94, which attempt 3 below nearly reaches. At the ss_hot_rclow crossing (load ratio 0.750, factor 15.05) the bound is 5.1. The bound rests on four things: the floor at 1.62 V, a fixed IBIAS, the kit's resistor spread between its high and low corners, and the pair's gm/Id at 125 C. Reaching 6 at ff_hot with a drop of 0.352 V needs gm/Id near 18.4 at 125 C against the pair's 16.4, close to the weak-inversion limit of about 22, and the 32/0.3 pair of attempt 2 moved the gain by only 1.6%.
 
-   In every attempt the output common mode stayed at 1.202 V or more (ss_hot), the bandwidth at 1.08 GHz or more (ss_hot, attempt 3) and the tail margin at 0.150 V or more (ss_cold). The row preamp_gain stays unmet with 4.90 at ff_hot, the best figure reached with the fixed bench current. A load with a narrower process spread does not close it either. The kit's n-diffusion resistor spreads by 10% against 14% (a ratio of 0.82 against 0.77), which would add about 6%, with a junction on each output.
+   Three attempts were run at the five corners and the four crossings with ``signoff sim signoff/littap.toml preamp --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` and ``signoff sim sweeps/crossings.toml preamp --corner ff_hot_1v62,ss_cold_1v98,ff_cold_rchigh,ss_hot_rclow --samples 0`` on the schematic, attempts 2 and 3 in a scratch copy of the project. Their records are ``signoff/out_of_reach/preamp_gain_1.txt`` to ``_3.txt``, which the row preamp_gain names.
+
+   - Attempt 1 (kept) is the 28/0.3 pair with 13.0 um loads.
+   - Attempt 2 is a 32/0.3 pair with the bias cascode at 6.4/0.3, at the same current density.
+   - Attempt 3 is the 28/0.3 pair with the loads lengthened to 13.1 um, the longest in 0.05 um steps that keeps the floor at ss_hot (13.2 um gives 1.197 V).
+
+   ================  ===========  ===========  ===========
+   Gain              attempt 1    attempt 2    attempt 3
+   ================  ===========  ===========  ===========
+   tt                6.26         6.38         6.30
+   ss_cold           7.51         7.66         7.56
+   ss_hot            5.97         6.08         6.01
+   ff_cold           6.17         6.29         6.21
+   ff_hot            4.90         4.97         4.93
+   ff_hot_1v62       4.79         4.87         4.82
+   ss_cold_1v98      7.69         7.85         7.74
+   ff_cold_rchigh    7.89         8.04         7.94
+   ss_hot_rclow      4.66         4.75         4.69
+   ================  ===========  ===========  ===========
+
+   ==========================  ===========  ===========  ===========
+   Least over all nine runs    attempt 1    attempt 2    attempt 3
+   ==========================  ===========  ===========  ===========
+   bandwidth (GHz, ss_hot)     1.134        1.038        1.126
+   output cm (V, ss_hot)       1.203        1.203        1.2001
+   tail margin (V, ss_cold)    0.150        0.155        0.150
+   ==========================  ===========  ===========  ===========
+
+   Attempts 2 and 3 close ss_hot but not ff_hot. On the 28/0.3 pair, loads of 13.2 to 16 um break the floor at ss_hot long before ff_hot reaches 6 (16 um gives 5.84 at ff_hot with 1.114 V at ss_hot). The row preamp_gain stays unmet, with 4.66 at ss_hot_rclow as the worst figure over the corners and crossings and 4.90 at ff_hot over the five corners. A load with a narrower process spread does not close it either. The kit's n-diffusion resistor spreads by 10% against 14% (a ratio of 0.82 against 0.77), which would add about 6%, with a junction on each output.
+
+IBIAS that tracks the load resistors
+   The bound above loses its resistor ratio when IBIAS scales as 1/R of res_high_po, as a reference voltage across a res_high_po resistor would make it. In a scratch copy of ``tb/preamp.spice`` the fixed 20 uA source was replaced by an ideal voltage across seven res_high_po_0p69 units in series, each as long as a load, and a current-controlled current source in the bench copied that current into the IBIAS pin. The voltage was set for 20.0 uA at tt (1.089 V), so IBIAS follows the kit's process spread and temperature coefficient of res_high_po. The drop is then nearly the same at every corner, and the floor at the 1.62 V corners sets it. With the 13.0 um loads the gain was 5.31 at ss_hot and 5.21 at ff_hot. With loads and reference units of 15.4 um, in a scratch copy of ``cells/preamp.spice``, the floor binds at ss_hot and the gain is 6 or more at every corner (``signoff sim signoff/littap.toml preamp --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` and the crossings as above, schematic).
+
+   ================  ==========  ======  ================  ==============  ================
+   Corner            IBIAS (uA)  gain    bandwidth (GHz)   output cm (V)   tail margin (V)
+   ================  ==========  ======  ================  ==============  ================
+   tt                20.00       7.20    1.226             1.386           0.189
+   ss_cold           18.35       8.12    1.087             1.206           0.155
+   ss_hot            16.87       6.10    0.965             1.202           0.193
+   ff_cold           23.70       7.96    1.551             1.570           0.189
+   ff_hot            21.80       6.01    1.378             1.564           0.222
+   ff_hot_1v62       21.80       5.84    1.348             1.211           0.219
+   ss_cold_1v98      18.35       8.34    1.119             1.559           0.158
+   ff_cold_rchigh    17.78       8.37    1.155             1.564           0.209
+   ss_hot_rclow      22.50       5.83    1.298             1.207           0.165
+   ================  ==========  ======  ================  ==============  ================
+
+   Once the drop is fixed, the pair's gm/Id at 125 C limits the gain, so the two hot crossings at 1.62 V stay at 5.83 and 5.84. The tails carry five times 16.9 to 23.7 uA. The sign-off benches keep the fixed 20 uA that the specification gives for IBIAS, and the datasheet states the tracking current as a user's option.
 
 Offset close to the limit at ff_hot
    ``offset`` over 30 fixed-seed samples (``signoff sim signoff/littap.toml offset --corner CORNER --samples 30``, schematic) gives the sigma below with the 28/0.3 pair. The rows offset_sigma_ss_hot and offset_sigma_ff_hot hold the two hot corners, where the preamp gain is lowest.
@@ -103,7 +158,7 @@ Offset close to the limit at ff_hot
 
    The latch term dominates. The preamp alone gives 2.5 mV at tt over 60 seeds in a scratch DC run, so the rest, about 3.7 mV at tt and 5.2 mV at ff_hot, comes from the StrongARM through the preamp gain. That puts the latch near 23 mV at its own input, well above the 15 mV of its budget, and it is why a larger pair moves the total so little. With that latch the aim of 4.2 mV at tt was not reached. The next entry resizes the latch.
 
-   A 30-sample sigma is uncertain by about 13%, and the draws follow the order of the devices in the netlist. Two unconnected devices added to the bias moved the tt figure of the first pair from 4.46 to 4.99 mV, which is why the first pair reads lower than the new one at ff_hot. Over 100 samples the 28/0.3 pair gives 4.46 mV at tt and 5.89 mV at ff_hot, against 4.95 mV and 6.07 mV for the first pair, so the ff_hot row is met with these seeds by a margin of about 0.1 mV and a true sigma near 5.9 mV. With the IBIAS of attempt 3 under the previous entry, ff_hot gave 4.78 mV over the same 30 samples.
+   A 30-sample sigma is uncertain by about 13%, and the draws follow the order of the devices in the netlist. Two unconnected devices added to the bias moved the tt figure of the first pair from 4.46 to 4.99 mV, which is why the first pair reads lower than the new one at ff_hot. Over 100 samples the 28/0.3 pair gives 4.46 mV at tt and 5.89 mV at ff_hot, against 4.95 mV and 6.07 mV for the first pair, so the ff_hot row is met with these seeds by a margin of about 0.1 mV and a true sigma near 5.9 mV. With an IBIAS scaled by the sheet resistance alone (17.57 uA at the ss corners and 23.47 uA at the ff corners) and 14.8 um loads, ff_hot gave 4.78 mV over the same 30 samples.
 
 Latch offset near 20 mV
    The StrongARM had a 1.5/0.3 input pair and 1/0.15 cross-coupled devices. A scratch deck of the latch alone, with each input fed through 6.6 kohm and 12 fF (the preamp's load resistor and an estimate of its drain capacitance) and the threshold searched to 0.03 mV, gave a sigma of 19.1 mV at its own input over 60 seeds at tt (common mode 1.45 V). Widening one group at a time over 30 seeds showed where it comes from. The input pair at 6/0.3 gave 10.4 mV and the cross-coupled NMOS at 2/0.3 gave 13.2 mV, while the cross-coupled PMOS at 2/0.3 gave 21.5 mV, no better than the original.

@@ -39,7 +39,7 @@ All figures below come from one clean-clone run of `.ci/run` on this commit's ne
 | IBIAS pin below VDDA | bias | 0.63 V | 0.37 V (ss_cold) | 0.3 V | met |
 | Preamp gain into the latch | preamp | 6.26 | 4.90 (ff_hot) | 6 | unmet at ss_hot and ff_hot; listed |
 | Preamp -3 dB bandwidth into the latch | preamp | 1.43 GHz | 1.13 GHz (ss_hot) | 0.8 GHz | met |
-| Preamp output common mode at the lower input | preamp | 1.45 V | 1.203 V (ss_hot) | 1.2 V | met |
+| Preamp output common mode, the lower of the 0.9 V and 1.5 V inputs (1.5 V binds, where the tail current is highest) | preamp | 1.45 V | 1.203 V (ss_hot) | 1.2 V | met |
 | Preamp tail margin (drain-source voltage less the model's vdsat, input at 0.9 V) | preamp | 0.19 V | 0.15 V (ss_cold) | 0.1 V | met |
 | Encoder bench failures (Verilator, with the model ramp) | logic | 0 | no corner | 0 | met |
 | Unknown outputs after reset (Icarus, RTL and kit cells) | logic | 0 | no corner | 0 | met |
