@@ -73,7 +73,7 @@ Every figure in the table below comes from the clean-clone run of ``.ci/run`` wh
 
 .. include:: characteristics.rst
 
-The rows hold nominal devices except those that name mismatch samples. With mismatch, the ramp at tt over 10 samples (``make mismatch-ramp``, recorded in the Mismatch ramp record) gives DNL between 0.125 and 0.312 LSB and INL between 0.131 and 0.318 LSB, and a transition-level sigma of 3.31 mV, against 3.43 mV of comparator offset sigma in the offset bench. The sndr bench's block simulations in the same CI run drew 15 offsets in each of its 10 samples, with a sigma between 1.72 and 3.99 mV per sample and 2.91 mV over all 150 offsets (mean 0.47 mV, as the SNDR entry of the design notes gives for the same seeds). That is 12% under the mismatch ramp's figure and 15% under the offset bench's, about 2.4 times the 6% standard error of a 150-value estimate. The sndr bench measures each comparator at its own tap voltage and the offset bench at 1.2 V only, and whether that accounts for the difference was not checked.
+The rows hold nominal devices except those that name mismatch samples. With mismatch, the ramp at tt over 10 samples (``make mismatch-ramp``, recorded in the Mismatch ramp record) gives DNL between 0.125 and 0.312 LSB and INL between 0.131 and 0.318 LSB, and a transition-level sigma of 3.31 mV, against 3.43 mV of comparator offset sigma in the offset bench. The sndr bench's block simulations in the same CI run drew 15 offsets in each of its 10 samples, with a sigma between 1.72 and 3.99 mV per sample and 2.91 mV over all 150 offsets (mean 0.47 mV). The difference from the offset bench is the sampling of its 30-sample figure, whose standard error is about 13%, and not a bias of the model's offsets. At each seed the first comparator of the sndr bench gets the same mismatch draw as the offset bench's comparator, and over seeds 1 to 20 the two offsets agreed within 0.17 mV. The 300 model offsets of those 20 samples have a sigma of 3.03 mV (``signoff sim signoff/littap.toml sndr --corner tt --samples 20`` beside ``signoff sim signoff/littap.toml offset --corner tt --samples 30``, schematic comparators, recorded in the design notes).
 
 .. figure:: dnl_inl.png
    :width: 70%
@@ -93,15 +93,15 @@ Latency                       1.5 clock cycles (6 ns at 250 MS/s) plus the DOUT 
 Reset                         RST_N low clears both encoder ranks and DOUT at once; release it away from a falling edge
 ============================ ==============================================================
 
-DOUT is meant for a register on the rising edge of CLK, one dfxtp_1 per bit clocked from the CLK pin. The table gives its margins. The flow's slacks are taken against an output budget of 0.85 ns before the encoder's rising clock edge, which is the dfxtp_1 setup time at the slow Liberty corner (0.46 ns) plus the clock driver's delay at ss_cold (0.39 ns), by which the register's edge leads the encoder's, and a hold budget of 0. Each slack is therefore the margin left to that register after its own setup or hold time. The transistor figures are the times from a DOUT change to the rising CLK edge at the bench's DOUT flip-flops that captures it, and from that edge to the next change, with no setup or hold time taken off.
+DOUT is meant for a register on the rising edge of CLK, one dfxtp_1 per bit clocked from the CLK pin. The table below gives its margins. The flow's slacks are taken against an output budget of 0.85 ns before the encoder's rising clock edge, which is the dfxtp_1 setup time at the slow Liberty corner (0.46 ns) plus the clock driver's delay at ss_cold (0.39 ns), by which the register's edge leads the encoder's, and a hold budget of 0. Each slack is therefore the margin left to that register after its own setup or hold time. The transistor figures are the times from a DOUT change to the rising CLK edge at the bench's DOUT flip-flops that captures it, and from that edge to the next change, with no setup or hold time taken off.
 
 ============================================  ==========  =========================================================
 Figure                                        Value       Run
 ============================================  ==========  =========================================================
-DOUT setup slack, ss_n40C_1v60 Liberty        0.108 ns    ``make flow``, routed encoder with parasitics, 5% derate
-DOUT hold slack, ss_n40C_1v60 Liberty         2.821 ns    ``make flow``
-DOUT setup slack, ff_n40C_1v95 Liberty        0.852 ns    ``make flow``
-DOUT hold slack, ff_n40C_1v95 Liberty         2.223 ns    ``make flow``
+DOUT setup slack, ss_n40C_1v60 Liberty        0.108 ns    ``make flow`` (dout_setup_slow_ns), routed, 5% derate
+DOUT hold slack, ss_n40C_1v60 Liberty         2.821 ns    ``make flow`` (dout_hold_slow_ns)
+DOUT setup slack, ff_n40C_1v95 Liberty        0.852 ns    ``make flow`` (dout_setup_fast_ns)
+DOUT hold slack, ff_n40C_1v95 Liberty         2.223 ns    ``make flow`` (dout_hold_fast_ns)
 DOUT settled before the capturing CLK edge    1.116 ns    ``convert`` at ss_cold (dout_setup_ns), transistors
 DOUT held after the capturing CLK edge        2.804 ns    ``convert`` at ss_cold (dout_hold_ns), transistors
 ============================================  ==========  =========================================================

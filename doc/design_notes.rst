@@ -127,7 +127,7 @@ Preamp gain below 6
    Attempts 2 and 3 close ss_hot but not ff_hot. On the 28/0.3 pair, loads of 13.2 to 16 um break the floor at ss_hot long before ff_hot reaches 6 (16 um gives 5.84 at ff_hot with 1.114 V at ss_hot). The row preamp_gain stays unmet, with 4.66 at ss_hot_rclow as the worst figure over the corners and crossings and 4.90 at ff_hot over the five corners. A load with a narrower process spread does not close it either. The kit's n-diffusion resistor spreads by 10% against 14% (a ratio of 0.82 against 0.77), which would add about 6%, with a junction on each output.
 
 IBIAS that tracks the load resistors
-   The bound above loses its resistor ratio when IBIAS scales as 1/R of res_high_po, as a reference voltage across a res_high_po resistor would make it. In a scratch copy of ``tb/preamp.spice`` the fixed 20 uA source was replaced by an ideal voltage across seven res_high_po_0p69 units in series, each as long as a load, and a current-controlled current source in the bench copied that current into the IBIAS pin. The voltage was set for 20.0 uA at tt (1.089 V), so IBIAS follows the kit's process spread and temperature coefficient of res_high_po. The drop is then nearly the same at every corner, and the floor at the 1.62 V corners sets it. With the 13.0 um loads the gain was 5.31 at ss_hot and 5.21 at ff_hot. With loads and reference units of 15.4 um, in a scratch copy of ``cells/preamp.spice``, the floor binds at ss_hot and the gain is 6 or more at every corner (``signoff sim signoff/littap.toml preamp --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` and the crossings as above, schematic).
+   The bound above loses its resistor ratio when IBIAS scales as 1/R of res_high_po, as a reference voltage across a res_high_po resistor would make it. In a scratch copy of ``tb/preamp.spice`` the fixed 20 uA source was replaced by an ideal voltage across seven res_high_po_0p69 units in series, each as long as a load, and a current-controlled current source in the bench copied that current into the IBIAS pin. The voltage was set for 20.0 uA at tt (0.931 V with 13.0 um units, 1.089 V with 15.4 um), so IBIAS follows the kit's process spread and temperature coefficient of res_high_po. The drop is then nearly the same at every corner, and the floor at the 1.62 V corners sets it. With the 13.0 um loads the gain was 5.31 at ss_hot and 5.21 at ff_hot. With loads and reference units of 15.4 um, in a scratch copy of ``cells/preamp.spice``, the floor binds at ss_hot and the gain is 6 or more at every corner (``signoff sim signoff/littap.toml preamp --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` and the crossings as above, schematic).
 
    ================  ==========  ======  ================  ==============  ================
    Corner            IBIAS (uA)  gain    bandwidth (GHz)   output cm (V)   tail margin (V)
@@ -283,6 +283,10 @@ Figure                          Value                       Limit
 ==============================  ==========================  ========
 setup_slack_ns                  0.108 (slow corner)         0
 hold_slack_ns                   0.375 (fast corner)         0
+dout_setup_slow_ns              0.108
+dout_hold_slow_ns               2.821
+dout_setup_fast_ns              0.852
+dout_hold_fast_ns               2.223
 route_violations                0                           0
 antenna_violations              0                           0
 cells, with fill and taps       69
@@ -291,6 +295,9 @@ die                             53.7 by 53.7 um
 ==============================  ==========================  ========
 
 The worst setup paths at the slow corner are DOUT[2] to its port (0.11 ns) and THERM[15] to the capture rank (0.17 ns), and the worst hold path is captured[8] to DOUT[3] at the fast corner (0.37 ns). The entries below record how the flow got there, first on the ones-count encoder.
+
+DOUT margin at the user's register
+   The datasheet first promised about half a cycle of setup margin on DOUT, while the flow gave 0.108 ns at the slow corner. The flow now prints the DOUT slacks at each Liberty corner (the dout figures above). The output budget of 0.85 ns already holds the register's setup time and the clock driver's lead, so each slack is the margin left to the user. In the flow's worst path DOUT[2] arrives 1.57 ns after the falling edge at the CLK pin. In transistors, ``signoff sim signoff/littap.toml convert --corner ss_cold`` prints dout_setup_ns = 1.116 and dout_hold_ns = 2.804 at the DOUT flip-flops of ``tb/loads.spice``, so DOUT changes about 0.88 ns after the falling edge there. The slow Liberty takes about 1.8 times as long for this clock-to-output path, as it does 2.3 times for the logic in the last entry of this section.
 
 Ones count through a chain of full adders
    The stock flow maps additions to the kit's full adders, and the ones count became a chain of fa_2 cells of about 1 ns each at the slow corner. Setup slack was -6.01 ns. ``ADDER_MAP_FILE`` is now empty, so abc maps the count as gates. ``SWAP_ARITH_OPERATORS`` then sends the logic through abc9, which maps it faster. The flow stops in synth_odb unless ``OPENROAD_HIERARCHICAL`` is set with it.
@@ -745,7 +752,38 @@ SNDR
      - 25.19
      - 3.58
 
-Every sample draws its own offsets (sample 1 gives 0.73, -3.47 and -0.83 mV for comparators 1 to 3, sample 2 gives -3.17, -5.42 and -1.90 mV). Over all 150 comparators the offsets have a mean of 0.47 mV and a sigma of 2.91 mV. That is below the 3.43 mV of the offset bench (30 samples) and the 3.31 mV spread of the mismatch ramp's 150 transition levels (doc/mismatch_ramp.rst), by about 2.4 times the uncertainty of a 150-value sigma. The sndr bench measures each comparator alone at its own tap voltage, where the offset bench works at 1.2 V, and whether that accounts for the difference was not checked.
+Every sample draws its own offsets (sample 1 gives 0.73, -3.47 and -0.83 mV for comparators 1 to 3, sample 2 gives -3.17, -5.42 and -1.90 mV). Over all 150 comparators the offsets have a mean of 0.47 mV and a sigma of 2.91 mV, below the 3.43 mV of the offset bench (30 samples) and the 3.31 mV spread of the mismatch ramp's 150 transition levels (doc/mismatch_ramp.rst).
+
+Offsets of the sndr bench against the offset bench
+   The difference is the sampling of the offset bench's 30-sample figure, whose standard error is about 13%, and the model's offset search carries no bias. Comparator 1 of the offset deck (``tb/model_offsets.spice``) is the first comparator in its netlist, as the offset bench's one comparator is, so at a given seed both get the same mismatch draw, although comparator 1 is searched at tap 1 (0.94 V) and the offset bench at 1.2 V. ``signoff sim signoff/littap.toml sndr --corner tt --samples 20 -j 1`` and ``signoff sim signoff/littap.toml offset --corner tt --samples 30`` (schematic comparators and bias) gave the pairs below. They agree within 0.17 mV at every seed, which is about the two searches' combined resolution.
+
+   ======  =====================  ====================  ============
+   Seed    sndr, comp. 1 (mV)     offset bench (mV)     difference
+   ======  =====================  ====================  ============
+   1       0.73                   0.71                  +0.02
+   2       -3.17                  -3.34                 +0.17
+   3       -2.98                  -3.00                 +0.02
+   4       -3.56                  -3.59                 +0.02
+   5       0.83                   0.76                  +0.07
+   6       4.74                   4.76                  -0.02
+   7       -5.03                  -5.05                 +0.02
+   8       5.32                   5.40                  -0.07
+   9       -1.71                  -1.64                 -0.07
+   10      5.22                   5.25                  -0.02
+   11      -0.83                  -0.85                 +0.02
+   12      6.10                   6.03                  +0.07
+   13      -5.03                  -4.91                 -0.12
+   14      1.03                   1.00                  +0.02
+   15      0.24                   0.22                  +0.02
+   16      -3.08                  -3.10                 +0.02
+   17      4.44                   4.42                  +0.02
+   18      -3.27                  -3.20                 -0.07
+   19      3.08                   2.91                  +0.17
+   20      -4.64                  -4.71                 +0.07
+   ======  =====================  ====================  ============
+
+   Over the 20 samples the 300 model offsets have a mean of 0.40 mV and a sigma of 3.03 mV, with a standard error of about 0.12 mV. The offset bench's 30 samples give 3.43 mV (standard error about 0.45 mV), its first 10 give 3.97 mV and its first 20 give 3.80 mV, which comparator 1 of the sndr bench repeats over the same 20 seeds. The design review's scratch runs found 2.83 mV for 300 model offsets at seeds 1 to 20, which this run did not reproduce, and a bench sigma that moved by at most 0.10 mV between input levels of 0.94 and 1.46 V. The 20-sample run took 16.8 minutes of wall time on one thread and gave an SNDR of 24.85 to 25.50 dB.
+
 
 Comparator-area fault
    ``tests/faults/comparator_area.patch`` leaves the preamp pair at 0.42/0.15. On a patched copy of the project, ``signoff sim signoff/littap.toml sndr --corner tt --samples 10 -j 2`` gave an SNDR of 16.91 to 20.95 dB, below 23 dB in every sample, with the offsets at a sigma of 29.4 mV over the 150 comparators (largest 112.5 mV, inside the search window of 0.2 V). The run took 5.4 minutes of wall time for 10.3 CPU-minutes, about 62 s a sample.

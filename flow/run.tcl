@@ -36,6 +36,19 @@ proc report {} {
     puts $out "setup_slack_ns = [format %.3f [tcl::mathfunc::min {*}$setup]]"
     puts $out "hold_slack_ns = [format %.3f [tcl::mathfunc::min {*}$hold]]"
 
+    # DOUT against the user's register, each corner
+    foreach corner $env(CORNERS) {
+        foreach {side name} {max setup min hold} {
+            set slacks {}
+            foreach path [find_timing_paths -to [get_ports {DOUT[*]}] -path_delay $side -corner $corner \
+                              -group_path_count 4 -endpoint_path_count 1] {
+                lappend slacks [get_property $path slack]
+            }
+            if {[llength $slacks] != 4} { error "[llength $slacks] DOUT paths at $corner, 4 expected" }
+            puts $out "dout_${name}_${corner}_ns = [format %.3f [tcl::mathfunc::min {*}$slacks]]"
+        }
+    }
+
     # detailed-route violations
     # The router's report and its metric must agree, so that an empty or missing report never reads as zero.
     set fh [open $env(REPORTS_DIR)/5_route_drc.rpt]
@@ -113,7 +126,8 @@ puts "flow: [format %.1f [expr {([clock milliseconds] - $start) / 60000.0}]] min
 set fh [open $work/figures.txt]
 set text [read $fh]
 close $fh
-foreach name {setup_slack_ns hold_slack_ns route_violations antenna_violations} {
+foreach name {setup_slack_ns hold_slack_ns dout_setup_slow_ns dout_hold_slow_ns dout_setup_fast_ns dout_hold_fast_ns
+    route_violations antenna_violations} {
     if {![regexp -line "^$name = (-?\[0-9.\]+)\$" $text -> value]} { fail "no figure $name in $work/figures.txt" }
     puts "$name = $value"
 }
