@@ -106,7 +106,7 @@ DOUT settled before the capturing CLK edge    1.116 ns    ``convert`` at ss_cold
 DOUT held after the capturing CLK edge        2.804 ns    ``convert`` at ss_cold (dout_hold_ns), transistors
 ============================================  ==========  =========================================================
 
-At the slow Liberty corner the register has 0.108 ns of setup margin, far less than half a cycle. The transistor figure comes from ``signoff sim signoff/littap.toml convert --corner ss_cold`` (kit-cell encoder and clock driver, schematic comparators, extracted reference core), over every DOUT change from the first decision that the bench counts to the end of its record. The kit's slow Liberty is slower than the transistor models at ss_cold (see the Slow Liberty entry of the design notes), so the flow's slack is the figure to budget from.
+At the slow Liberty corner the register has 0.108 ns of setup margin. The transistor figure comes from ``signoff sim signoff/littap.toml convert --corner ss_cold`` (kit-cell encoder and clock driver, schematic comparators, extracted reference core), over every DOUT change from the first decision that the bench counts to the end of its record. The kit's slow Liberty is slower than the transistor models at ss_cold (see the Slow Liberty entry of the design notes), so the flow's slack is the figure to budget from.
 
 Model
 -----
@@ -137,4 +137,4 @@ Unmet figures
 
 The preamplifier gain is under its limit of 6 at the hot corners: 4.90 at ff_hot and 5.97 at ss_hot, against 6.26 at tt (preamp bench, schematic). At the crossings of the corner ranges it falls to 4.66 at ss_hot_rclow (ss devices, 1.62 V, 125 C, low resistors), which is the worst figure. With a fixed bias current, a tail held within 5% of five times IBIAS and the 1.2 V floor on the output common mode at ss_hot, the gain at ff_hot is bounded near 5.4 whatever the load resistors, and three attempts are recorded in the design notes. The comparator offset it feeds still meets its limit at both hot corners (offset rows above), and the row stays listed in ``signoff/pending`` with its worst figure.
 
-A bias current that scales as 1/R of res_high_po, as a reference voltage across a res_high_po resistor gives, holds a gain of 6 at every corner once the load resistors are lengthened from 13.0 to 15.4 um. This rests on one scratch run of the preamp bench at the five corners, in which the fixed 20 uA was replaced by the current of a fixed voltage across seven res_high_po units of the load's length, copied into the IBIAS pin (20 uA at tt, 16.9 to 23.7 uA over the corners, as the design notes describe). The gain was 6.01 (ff_hot) to 8.12 (ss_cold), the output common mode 1.202 V or more and the bandwidth 0.965 GHz or more. At the two 1.62 V, 125 C crossings it reached 5.83 and 5.84. The macro is specified and signed off with the fixed 20 uA.
+A bias current that scales as 1/R of res_high_po, as a reference voltage across a res_high_po resistor gives, holds a gain of 6 at every corner once the load resistors are lengthened from 13.0 to 15.4 um. This rests on one scratch run of the preamp bench at the five corners, in which the fixed 20 uA was replaced by the current of a fixed voltage across seven res_high_po units of the load's length, copied into the IBIAS pin (20 uA at tt, 16.9 to 23.7 uA over the corners, as the design notes describe). The gain was 6.01 (ff_hot) to 8.12 (ss_cold), the output common mode 1.202 V or more and the bandwidth 0.965 GHz or more. At the two 1.62 V, 125 C crossings it reached 5.83 and 5.84. With the present 13.0 um loads the same current gives 5.31 at ss_hot and 5.21 at ff_hot. The macro is specified and signed off with the fixed 20 uA.
