@@ -7,10 +7,13 @@ LAYOUT_DIR := build/layout
 MODEL_DIR := build/model
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: encoder cosim layout model picture datasheet lock clean test sine logic signoff crossings mismatch-ramp flow
+.PHONY: bench encoder cosim layout model picture datasheet lock clean test sine logic signoff crossings mismatch-ramp flow
 .DELETE_ON_ERROR:
 
 encoder: $(ENCODER_DIR)/encoder.spice
+
+# everything that signoff sim needs for any bench
+bench: encoder cosim layout model
 
 cosim: $(ENCODER_DIR)/encoder.vvp
 
@@ -69,7 +72,7 @@ flow:
 # The model reads VIN both on its changes and at the clock edges, which Verilator's SYNCASYNCNET
 # takes for a flip-flop with an asynchronous input.
 MODEL_BENCHES := model_search model_sine
-MODEL_SOURCES := model/littap.sv rtl/encoder.sv
+MODEL_SOURCES := model/littap_parameters.sv model/littap.sv rtl/encoder.sv
 
 model: $(addprefix $(MODEL_DIR)/,$(MODEL_BENCHES))
 
@@ -85,7 +88,7 @@ test: model
 	tclsh tests/datasheet.test
 	tclsh tests/model.test
 
-sine: encoder cosim layout
+sine: bench
 	signoff sim signoff/littap.toml sine --corner tt
 
 # datasheet tables and plots from the last sign-off run of littap
@@ -98,7 +101,7 @@ logic: encoder
 	SIGNOFF_DIR=build/logic tclsh scripts/logic.tcl
 
 # every configuration; SIGNOFF OPEN passes, SIGNOFF FAIL stops the build
-signoff: encoder cosim layout model
+signoff: bench
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # outside CI: block benches and convert at the crossings of the corner ranges

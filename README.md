@@ -18,7 +18,7 @@ Fifteen comparators see the same near-Nyquist input, so their kickback and feedt
 
 ## Results
 
-All figures below come from one clean-clone run of `.ci/run` on this commit's netlists (`signoff run signoff/littap.toml` and `signoff run signoff/refcore.toml`, ngspice with the gear method and KLU). The converter benches simulate the reference core as extracted from its layout (capacitance only) with schematic comparators, bias and clock driver as its load, and `signoff` labels those rows "on the schematic" even so. `gates` also simulates the extracted core, in both configurations. `preamp`, `bias` and `offset` are schematic benches. `ramp` and `sine300` run the encoder as its RTL through d_cosim, and `convert` and `sine` run it as kit-cell transistors. `agreement` and `sndr` rest on the real-number model, whose parameters come from block simulations at the bench's corner on the same netlists. The typical corner is tt, 1.80 V, 27 C, and the worst is taken over the five corners of `signoff/corners.toml` (tt, ss_cold, ss_hot, ff_cold, ff_hot). A single bench at tt is `signoff sim signoff/littap.toml BENCH --corner tt`. doc/datasheet.rst gives every row with its least, typical and greatest figure.
+All figures below come from one clean-clone run of `.ci/run` on this commit's netlists (`signoff run signoff/littap.toml` and `signoff run signoff/refcore.toml`, ngspice with the gear method and KLU). The converter benches simulate the reference core as extracted from its layout (capacitance only) with schematic comparators, bias and clock driver as its load, and `signoff` labels those rows "on the schematic" even so. `gates` also simulates the extracted core, in both configurations. `preamp`, `bias` and `offset` are schematic benches. `ramp` and `sine300` run the encoder as its RTL through d_cosim, and `convert` and `sine` run it as kit-cell transistors. `agreement` and `sndr` rest on the real-number model, whose parameters come from block simulations at the bench's corner on the same netlists. The typical corner is tt, 1.80 V, 27 C, and the worst is taken over the five corners of `signoff/corners.toml` (tt, ss_cold, ss_hot, ff_cold, ff_hot). A single bench at tt is `make bench` (once, for the encoder netlist, its RTL for d_cosim, the drawn layout and the model) followed by `signoff sim signoff/littap.toml BENCH --corner tt`. doc/datasheet.rst gives every row with its least, typical and greatest figure.
 
 | Row | Bench | At tt | Worst of five corners | Limit | Status |
 |---|---|---|---|---|---|
@@ -39,7 +39,7 @@ All figures below come from one clean-clone run of `.ci/run` on this commit's ne
 | IBIAS pin below VDDA | bias | 0.63 V | 0.37 V (ss_cold) | 0.3 V | met |
 | Preamp gain into the latch | preamp | 6.26 | 4.90 (ff_hot) | 6 | unmet at ss_hot and ff_hot; listed |
 | Preamp -3 dB bandwidth into the latch | preamp | 1.43 GHz | 1.13 GHz (ss_hot) | 0.8 GHz | met |
-| Preamp output common mode at the lower input | preamp | 1.45 V | 1.203 V (ss_hot) | 1.2 V | met |
+| Preamp output common mode, the lower of the 0.9 V and 1.5 V inputs (1.5 V binds, where the tail current is highest) | preamp | 1.45 V | 1.203 V (ss_hot) | 1.2 V | met |
 | Preamp tail margin (drain-source voltage less the model's vdsat, input at 0.9 V) | preamp | 0.19 V | 0.15 V (ss_cold) | 0.1 V | met |
 | Encoder bench failures (Verilator, with the model ramp) | logic | 0 | no corner | 0 | met |
 | Unknown outputs after reset (Icarus, RTL and kit cells) | logic | 0 | no corner | 0 | met |
@@ -78,7 +78,7 @@ The preamp gain row is still unmet and stands in `signoff/pending`.
 | cells/ | one subcircuit a file: refcore, bias, preamp, strongarm, srlatch, and the parents comparator, core (the analog core with its clock driver) and littap (core and encoder) |
 | layout/refcore.tcl | the Magic script that draws the reference core from the PDK's device generators |
 | rtl/encoder.sv | bubble-correcting thermometer-to-binary encoder: majority vote and a binary search of the voted code |
-| model/littap.sv | the real-number model of the converter for Verilator, around the encoder RTL |
+| model/littap.sv, model/littap_parameters.sv | the real-number model of the converter for Verilator, around the encoder RTL, and the package that reads its parameter file |
 | flow/ | the encoder through the stock OpenROAD flow on sky130hd (run.tcl, config.mk, constraint.sdc, post_cts.tcl) |
 | scripts/synth.tcl, scripts/cdl.tcl | Yosys synthesis to sky130_fd_sc_hd and OpenROAD's write_cdl, which writes build/encoder/encoder.spice |
 | tb/ | ngspice testbenches (harness.spice includes the sources, clock and loads that the converter benches share), the encoder's Verilator and Icarus benches and the model's testbenches |
@@ -109,6 +109,7 @@ The tests of the measurement scripts:
 
 | Target | Does |
 |---|---|
+| `make bench` | builds what every bench needs: the encoder netlist, its RTL for d_cosim, the layout and the model |
 | `make sine` | the converter on the near-Nyquist sine at tt alone |
 | `make layout` | draws build/layout/refcore.mag and .gds |
 | `make picture` | renders doc/refcore.png from the layout |
