@@ -1,9 +1,7 @@
 littap preamp: gain, bandwidth into the latch, output common mode and tail margin
 
 .include ../cells/bias.spice
-.include ../cells/preamp.spice
-.include ../cells/strongarm.spice
-.include ../cells/srlatch.spice
+.include ../cells/comparator.spice
 
 * supplies and grounds through their routes
 vdda vdda_source 0 {vdd}
@@ -28,29 +26,25 @@ rref vref_source VREF 2
 vclk clk_source 0 0
 xclk clk_source 0 0 VDDD VDDD CLK sky130_fd_sc_hd__clkbuf_4
 
-* The comparator is drawn, and its extraction renames the devices that the tail margin probes, so
-* the bench builds the comparator from its schematic blocks and puts back the drawn wire between the
-* preamp and the latch.
-xpre VIN VREF OUTP OUTN VBN VDDA VSSA preamp
-xlatch OUTP OUTN CLK SETB RSTB VDDD VSS strongarm
-xsr SETB RSTB Q QB VDDD VSS srlatch
-xdummy QB VSS VSS VDDD VDDD DUMMY sky130_fd_sc_hd__buf_1
+xcmp VIN VREF CLK Q VBN VDDA VDDD VSSA VSS comparator
 xload CLK Q VDDD 0 0 VDDD VDDD capture sky130_fd_sc_hd__dfrtn_1
 
-* estimated wire
-cw_outp OUTP VSSA 3f
-cw_outn OUTN VSSA 3f
+* tail margin copy
+* The drawn comparator's extraction renames its devices, so the tail's vdsat is read from a
+* schematic preamp on the same bias, input and reference, loaded by its latch.
+xpre VIN VREF probe_outp probe_outn VBN VDDA VSSA preamp
+xlatch probe_outp probe_outn CLK probe_setb probe_rstb VDDD VSS strongarm
 
 .control
 set num_threads=1
-save v(VIN) v(VREF) v(OUTP) v(OUTN) v(xpre.tail) v(VSSA)
+save v(VIN) v(VREF) v(xcmp.outp) v(xcmp.outn) v(xpre.tail) v(VSSA)
 
 * low end of the input range
 * The tail margin is its drain-source voltage less the model's own vdsat for that device.
 alter vin dc = 0.9
 alter vref dc = 0.9
 op
-let cm_low = (v(OUTP) + v(OUTN)) / 2
+let cm_low = (v(xcmp.outp) + v(xcmp.outn)) / 2
 let margin = v(xpre.tail) - v(VSSA) - @m.xpre.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 set cm_low = "$&cm_low"
 set margin = "$&margin"
@@ -59,7 +53,7 @@ set margin = "$&margin"
 alter vin dc = 1.5
 alter vref dc = 1.5
 op
-let cm_high = (v(OUTP) + v(OUTN)) / 2
+let cm_high = (v(xcmp.outp) + v(xcmp.outn)) / 2
 let cm = $cm_low
 if cm_high < cm
   let cm = cm_high
@@ -70,7 +64,7 @@ set cm = "$&cm"
 alter vin dc = 1.2
 alter vref dc = 1.2
 ac dec 40 1e6 2e10
-let ratio = mag(v(OUTP) - v(OUTN)) / mag(v(VIN) - v(VREF))
+let ratio = mag(v(xcmp.outp) - v(xcmp.outn)) / mag(v(VIN) - v(VREF))
 let gain0 = ratio[0]
 let corner = gain0 / sqrt(2)
 
