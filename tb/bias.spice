@@ -10,9 +10,9 @@ rdda vdda_source VDDA 0.5
 rssa VSSA 0 0.5
 
 * rail bus along the comparator row
-* VDDA and VSSA are the slices' metal4 bus, one 24.84 um segment between neighbouring slices.
+* VDDA and VSSA are the slices' 10 um metal4 bus, one 24.84 um segment between neighbouring slices.
 * Slice 8 sits on the feed, so its rails are VDDA and VSSA themselves.
-.param rail_width=8
+.param rail_width=10
 rvdda1 vdda1 vdda2 sky130_fd_pr__res_generic_m4 w={rail_width} l=24.84
 rvdda2 vdda2 vdda3 sky130_fd_pr__res_generic_m4 w={rail_width} l=24.84
 rvdda3 vdda3 vdda4 sky130_fd_pr__res_generic_m4 w={rail_width} l=24.84
