@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through three reviews before design work and a second review later, each made from the specification and the plan alone, by hand calculation and with no simulation. Rows 1 to 9 are the first reviews' findings and row 10 is the second review's. Rows 11 to 17 come from a review of the first landed circuit, which read its netlists and benches and made short scratch runs of copies of them. The table keeps the failing case, its severity, the fix taken into the plan or the design (or the reason for none) and the bench, row or test that covers it. Every covering part is built, and a row that still misses is listed in ``signoff/pending``.
+The plan went through three reviews before design work and a second review later, each made from the specification and the plan alone, by hand calculation and with no simulation. Rows 1 to 9 are the first reviews' findings and row 10 is the second review's. Rows 11 to 17 come from a review of the first landed circuit, which read its netlists and benches and made short scratch runs of copies of them. Rows 18 to 25 come from a review of the drawn core and the model, made the same way, and rows 26 and 27 from a review of the plan for the drawn comparator, made by hand calculation alone. The table keeps the failing case, its severity, the fix taken into the plan or the design (or the reason for none) and the bench, row or test that covers it. Every covering part is built, and a row that still misses is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,53 @@ The plan went through three reviews before design work and a second review later
      - serious
      - ``make mismatch-ramp`` runs the ramp at tt over 10 fixed-seed mismatch samples beside the offset bench's 30, and ``scripts/mismatch_record.tcl`` writes the spread, DNL and INL of each sample to ``doc/mismatch_ramp.rst``. In the record's run at tt (schematic comparators, extracted core), the 150 transition levels of 10 samples spread with a sigma of 3.31 mV about a mean of 1.40 mV, against 3.43 mV for the offset bench's 30 samples in the same run, so no excess spread remains. The earlier excess was not traced to one cause. Since then the grounds were split, the latch was resized and the preamp pair was enlarged, and the two figures now agree within their sampling uncertainty (about 6% and 13%).
      - ``doc/mismatch_ramp.rst``, outside CI
+   * - 18
+     - With every supply and ground pin through 1 nH and 0.5 ohm and 100 pF from each supply to its ground outside the macro, the tap-8 error at the decisions reached 9.8 mV at tt and 18.0 mV at ff_cold, and the ladder-side peak 24.6 mV at ff_cold. The macro's rails bounced together against the ground to which VIN and the references were referred.
+     - serious
+     - BOUNCE_FIX
+     - BOUNCE_COVER
+   * - 19
+     - The gain row's record overstated what is out of reach (one attempt scaled current, width and load together and could not move the gain) and understated its worst figure (4.66 at the ss_hot_rclow crossing against the 4.90 quoted).
+     - documentation
+     - The bound is written as the analysis (about 5.4 at ff_hot with the tail at five times IBIAS within 5% and the 1.2 V floor at ss_hot). The row carries three real attempts (28/0.3, 32/0.3, 13.1 um loads) as its out-of-reach records in ``signoff/out_of_reach/``, ``signoff/pending`` quotes 4.66 at ss_hot_rclow, and the datasheet notes the gain that an IBIAS scaling as 1/R of res_high_po gives.
+     - ``preamp`` at five corners and the four crossings; the ``preamp_gain`` row and its pending entry
+   * - 20
+     - The datasheet promised about half a cycle of setup margin on DOUT, where sign-off showed 0.108 ns at the slow Liberty corner.
+     - documentation
+     - The datasheet gives the DOUT setup and hold slack at each Liberty corner from the flow, and the setup and hold margins at the bench's output flip-flops from ``convert`` at ss_cold (1.116 ns and 2.804 ns, kit-cell encoder).
+     - ``flow`` (``setup_slack_ns``, per-corner DOUT slack in its log); ``convert`` (``dout_setup_ns``, ``dout_hold_ns``); the datasheet's timing table
+   * - 21
+     - The output common-mode row said that it binds at the lower input, but at ss_hot it binds at 1.5 V (1.2030 V against 1.2228 V at 0.9 V), because the tail current rises with the input.
+     - documentation
+     - The row's wording, the README and the design notes say that it binds at the upper end of the input range and why.
+     - ``preamp_output_cm``
+   * - 22
+     - The lower offset sigma of the sndr bench's 150 block-level offsets (2.91 mV against 3.43 mV) was explained as a 2.4-sigma effect.
+     - documentation
+     - Paired runs replace the claim. Comparator 1 of the sndr bench reproduces the offset bench's draw within 0.17 mV at each of 20 seeds, and 300 model offsets give 3.03 mV, so the gap is the sampling of a 30-sample figure and not a bias of the block simulation.
+     - The design notes' record of the paired runs
+   * - 23
+     - CI took 31.2 minutes for 199 CPU-minutes on another machine, over its 30-minute aim, before the comparators were drawn.
+     - serious (for the aim)
+     - CI_FIX
+     - The README's run-time table; the wall time of ``.ci/run`` on a clean clone
+   * - 24
+     - A first bench on a fresh clone stopped with "there is no file build/layout/refcore.mag", because the default make target built only the encoder.
+     - minor
+     - ``make bench`` builds the encoder netlist, its RTL for d_cosim, the drawn layouts and the model, and the README names it beside ``signoff sim``.
+     - The README's command, run on a fresh clone
+   * - 25
+     - A 2 um metal1 rail fed at one end of the row would put slice 15 16 mV above the bias's ground and cut its tail by about 20%, and a capacitance-only extraction shows every tail equal.
+     - serious
+     - VDDA and VSSA run as a 10 um metal4 bus and VDDD and VSS as a 15 um metal4 bus, strapped into every slice, for under 0.4 mV from the middle of the row to either end at 0.1 mA a slice. The bias bench carries each 24.84 um bus segment as a kit metal4 resistor, with the feed and the bias at slice 8.
+     - ``bias`` (``bias_tail_error``, every tail within 5% of five times the pin current, every corner)
+   * - 26
+     - The comparator-area fault changed the schematic alone, so once the slice was drawn the benches would simulate the extracted 28/0.3 pair and the fault would go uncaught.
+     - serious (for the fault)
+     - The patch draws the minimum pair in ``layout/comparator.tcl`` as well, and the fault builds the layout first. The patched slice matches its patched schematic in LVS.
+     - The comparator-area fault against ``sndr``
+   * - 27
+     - Extracted slices add 20 to 35% to each converter time point, for 250 to 335 CPU-minutes in all with a wake-up record on the converter.
+     - serious (for the aim)
+     - CI_FIX2
+     - The README's run-time table; the wall time of ``.ci/run`` on a clean clone

@@ -43,8 +43,18 @@ proc model::spice_lines {text} {
 }
 
 # a parent subcircuit without its includes, whose cells come from the sign-off netlist
+# A drawn block is already in that netlist as its extraction, and a second definition of
+# the same name would put the schematic back in its place, so none is written then.
 proc model::parent {name} {
     variable root
+    if {[info exists ::env(SIGNOFF_NETLIST)]} {
+        foreach line [split [read_text $::env(SIGNOFF_NETLIST)] \n] {
+            set words [regexp -all -inline {\S+} $line]
+            if {[string tolower [lindex $words 0]] eq ".subckt" && [string equal -nocase [lindex $words 1] $name]} {
+                return ""
+            }
+        }
+    }
     set kept {}
     foreach line [split [read_text [file join $root cells $name.spice]] \n] {
         if {![string match -nocase ".include*" [string trim $line]]} {
@@ -52,20 +62,6 @@ proc model::parent {name} {
         }
     }
     return [join $kept \n]
-}
-
-proc model::spice_value {text} {
-    set scales {meg 1e6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    set lower [string tolower $text]
-    if {[string is double -strict $lower]} {
-        return [expr {double($lower)}]
-    }
-    foreach {suffix scale} $scales {
-        if {[regexp "^(\[-+0-9.e\]+)$suffix\$" $lower -> number] && [string is double -strict $number]} {
-            return [expr {$number * $scale}]
-        }
-    }
-    error "'$text' is not a SPICE value"
 }
 
 # The core with one input net for each comparator, so that every threshold can be searched
@@ -102,16 +98,6 @@ proc model::split_core {text} {
             lset words 1 VIN$index
             set line [join $words " "]
             incr comparators
-        } elseif {$first eq "cw_vin"} {
-            if {[llength $words] != 4 || [lindex $words 1] ne "VIN"} {
-                error "cannot split the input wire '$line'"
-            }
-            set share [expr {[spice_value [lindex $words 3]] / $count}]
-            set parts {}
-            foreach input $inputs {
-                lappend parts [format "cw_%s %s %s %.6g" [string tolower $input] $input [lindex $words 2] $share]
-            }
-            set line [join $parts \n]
         } elseif {$first eq ".ends"} {
             set words [lreplace $words 1 1 core_split]
             set line [join $words " "]

@@ -168,7 +168,7 @@ proc core_text {} {
     model::read_text [file join $::model::root cells core.spice]
 }
 
-test split-core {each comparator gets its own input, and the input wire is shared out} -body {
+test split-core {each comparator gets its own input} -body {
     set text [model::split_core [core_text]]
     set lines [model::spice_lines $text]
     set header [lsearch -inline -regexp $lines {^\.subckt core_split }]
@@ -178,10 +178,9 @@ test split-core {each comparator gets its own input, and the input wire is share
         set line [lsearch -inline -regexp $lines "^xcmp$index "]
         incr rewired [expr {[lindex $line 1] eq "VIN$index" && [lindex $line 2] eq "T$index"}]
     }
-    set wires [lsearch -all -inline -regexp $lines {^cw_vin[0-9]+ }]
-    list [llength $inputs] $rewired [llength $wires] [near [lindex [lindex $wires 0] 3] 3.7333e-15 1e-18] \
-        [lsearch -regexp $lines {\.include}] [regexp {\mVIN\M} [join [lsearch -all -inline -not -regexp $lines {^\*}] \n]]
-} -result {15 15 15 1 -1 0}
+    list [llength $inputs] $rewired [lsearch -regexp $lines {\.include}] \
+        [regexp {\mVIN\M} [join [lsearch -all -inline -not -regexp $lines {^\*}] \n]]
+} -result {15 15 -1 0}
 
 test split-core-missing {a core with 14 comparators fails} -body {
     model::split_core [regsub -line {^xcmp9 .*$} [core_text] {}]
@@ -190,15 +189,6 @@ test split-core-missing {a core with 14 comparators fails} -body {
 test split-core-extra {VIN used by anything else fails} -body {
     model::split_core [model::read_text [file join $cases core_extra_vin.spice]]
 } -returnCodes error -match glob -result {*VIN is used where*rprobe*}
-
-test spice-values {suffixes and plain numbers} -body {
-    list [near [model::spice_value 56f] 56e-15 1e-20] [near [model::spice_value 1.5MEG] 1.5e6 1e-6] \
-        [near [model::spice_value 2.3e-3] 2.3e-3 1e-12] [near [model::spice_value 4m] 4e-3 1e-12]
-} -result {1 1 1 1}
-
-test spice-value-garbled {a value that is no number fails} -body {
-    model::spice_value 5x
-} -returnCodes error -match glob -result {*not a SPICE value}
 
 # simulation
 
@@ -216,6 +206,31 @@ test simulate-passes {a clean deck runs} -body {
     model::simulate $deck
     model::read_text [file join $folder out.txt]
 } -match glob -result {tap 1*}
+
+# parents of the drawn blocks
+
+proc with_netlist {text} {
+    set folder [with_folder netlist]
+    set path [file join $folder cells.spice]
+    model::write_text $path $text
+    set ::env(SIGNOFF_NETLIST) $path
+}
+
+test parent-schematic {a block that the netlist lacks comes from its schematic, without includes} -body {
+    with_netlist "* refcore, extracted\n.subckt refcore A B\nr1 A B 1k\n.ends refcore\n"
+    set text [model::parent comparator]
+    list [regexp -line {^\.subckt comparator } $text] [regexp -nocase {\.include} $text]
+} -cleanup {unset ::env(SIGNOFF_NETLIST)} -result {1 0}
+
+test parent-drawn {a block that the netlist holds as its extraction is not written again} -body {
+    with_netlist "* comparator, extracted\n.SUBCKT Comparator VIN VREF\nr1 VIN VREF 1k\n.ends\n"
+    model::parent comparator
+} -cleanup {unset ::env(SIGNOFF_NETLIST)} -result {}
+
+test parent-missing-netlist {a netlist that cannot be read fails} -body {
+    set ::env(SIGNOFF_NETLIST) [file join [configure -tmpdir] no_such_cells.spice]
+    model::parent comparator
+} -cleanup {unset ::env(SIGNOFF_NETLIST)} -returnCodes error -match glob -result {*}
 
 set failed $tcltest::numTests(Failed)
 cleanupTests
