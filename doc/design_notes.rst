@@ -711,7 +711,7 @@ The parameter file is named by the plusarg ``+params=FILE``. Each line holds a n
 
 ``scripts/model_params.tcl`` writes these decks into the run folder with the header and netlist that signoff supplies, runs them and writes ``model_parameters.txt``. The 15 offset searches run in one deck of 15 comparators that share nothing (``tb/model_comparator.spice``), and so do the delays. The delay is taken against the comparator's own clock pin, so the model leaves out the common delay of the macro's clock driver, which shifts every sampling instant alike.
 
-``agreement`` searches each transition to 0.01 LSB in two ways. On the transistors, the analog core is rewritten at run time from ``cells/core.spice`` (``model::split_core``) so that each comparator has its own input from 50 ohm, with the input wire shared out among the 15 inputs. Everything else, including refcore, bias, the clock driver, decaps and wire loads, is as in littap. THERM is loaded by MIM capacitors as in ``ramp``, and each decision is read from THERM after the fifth rising clock edge. On the model, ``tb/model_search.sv`` searches DOUT with parameters from the same corner's block simulations. The bench prints transition_error_lsb and worst_transition, and writes ``agreement.txt`` with the 15 levels on both sides.
+``agreement`` searches each transition to 0.01 LSB in two ways. On the transistors, the analog core is rewritten at run time from ``cells/core.spice`` (``model::split_core``) so that each comparator has its own input from 50 ohm. Each drawn slice carries its own stretch of the VIN rail, so the extraction splits the input wire with the comparators. Everything else, including refcore, bias, the clock driver, decaps and wire loads, is as in littap. THERM is loaded by MIM capacitors as in ``ramp``, and each decision is read from THERM after the fifth rising clock edge. On the model, ``tb/model_search.sv`` searches DOUT with parameters from the same corner's block simulations. The bench prints transition_error_lsb and worst_transition, and writes ``agreement.txt`` with the 15 levels on both sides.
 
 ``sndr`` makes the block simulations with the sample's own mismatch, runs ``tb/model_sine.sv`` on a coherent sine from 0.9 to 1.5 V in bin 511 of 1024 samples at 250 MS/s (124.755859375 MHz), and prints sndr_db and offsets_sigma_mv (the sigma of the sample's 15 offsets). The codes are written to ``sndr_codes.txt`` in the run folder. The input is updated on a 1 ps grid, which moves a sample by at most 0.23 mV. An ideal set of parameters gives 25.60 dB on this record.
 
@@ -723,6 +723,9 @@ Parameter file read with ``$sscanf``
 
 Control loops in ngspice
    In ``@vref$&k[dc]`` ngspice reads ``$&k[dc]`` as an element of the vector k, and ``@$name[dc]`` crashed ngspice 45. ``echo`` also prints only six significant digits. Every searched input is therefore an ideal source at its base level (tap, threshold or ideal transition) in series with a source that carries only the trial, which is altered by name (``alter vin$&k dc = ...``) and printed relative to its base. The search windows are held in the const plot, one scalar per circuit (``low$&k``).
+
+Two definitions of the drawn comparator
+   The decks of the block simulations and of ``agreement`` wrote the comparator's schematic after the sign-off netlist, which already holds the drawn slice's extraction under the same name. ngspice kept the first definition, so the extraction was simulated, but the result rested on that rule. ``model::parent`` now writes a parent only when the sign-off netlist does not define it. ``agreement`` at tt and ff_cold gave the same offsets and the same 0.023 and 0.033 LSB before and after the change (``signoff sim signoff/littap.toml agreement --corner tt,ff_cold``).
 
 Records written to the project root
    The first runs wrote their search records into the project root, because ngspice was started from the command's folder. ``model::simulate`` now runs ngspice in the run folder.
