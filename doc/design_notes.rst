@@ -727,6 +727,9 @@ Control loops in ngspice
 Two definitions of the drawn comparator
    The decks of the block simulations and of ``agreement`` wrote the comparator's schematic after the sign-off netlist, which already holds the drawn slice's extraction under the same name. ngspice kept the first definition, so the extraction was simulated, but the result rested on that rule. ``model::parent`` now writes a parent only when the sign-off netlist does not define it. ``agreement`` at tt and ff_cold gave the same offsets and the same 0.023 and 0.033 LSB before and after the change (``signoff sim signoff/littap.toml agreement --corner tt,ff_cold``).
 
+KLU on the comparator-area fault
+   With the minimum pair drawn in the slice, every sample of the fault's ``sndr`` run stopped at its 4-minute limit in ``model_offsets.spice``. One search step took 110 s against about 2 s, with about 30 Newton iterations a time point. Each of the 15 comparators alone ran at about three iterations a point, and so did the schematic of the same slip, and the whole deck with sparse 1.3 in place of KLU took 334 iterations for the step. The offset and delay decks now select sparse 1.3. ``sndr`` at tt gave the same figures with either solver on the clean tree (25.035 to 25.117 dB over two samples), and the fault then gave 17.9 to 21.2 dB over its 10 samples. ``convert`` at tt took 301 s with sparse 1.3 against about 205 s with KLU, so the converter benches keep KLU.
+
 Records written to the project root
    The first runs wrote their search records into the project root, because ngspice was started from the command's folder. ``model::simulate`` now runs ngspice in the run folder.
 

@@ -1,5 +1,9 @@
 littap model delays: 15 comparators alone, each aperture searched to 1 ps against its clock pin
 
+* Sparse 1.3 in place of KLU. On 15 extracted slices with a small input pair, KLU took about
+* 30 Newton iterations a time point where sparse takes two.
+.option sparse
+
 vsup vsup 0 {vdd}
 
 * references at the taps; each input steps by 1 LSB about its own threshold with a 20 ps edge,

@@ -1,5 +1,9 @@
 littap model offsets: 15 comparators alone, each threshold searched to 0.1 mV against its own tap
 
+* Sparse 1.3 in place of KLU. On 15 extracted slices with a small input pair, KLU took about
+* 30 Newton iterations a time point where sparse takes two.
+.option sparse
+
 vsup vsup 0 {vdd}
 
 * references at the taps, inputs searched about them
