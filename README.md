@@ -75,8 +75,8 @@ The preamp gain row is still unmet and stands in `signoff/pending`.
 
 | Path | Contents |
 |---|---|
-| cells/ | one subcircuit a file: refcore, bias, preamp, strongarm, srlatch, and the parents comparator, core (the analog core with its clock driver) and littap (core and encoder) |
-| layout/refcore.tcl | the Magic script that draws the reference core from the PDK's device generators |
+| cells/ | one subcircuit a file: refcore, bias, preamp, strongarm, srlatch, the drawn comparator slice (comparator) and its row of 15 (comparator_row), and the parents core (the analog core with its clock driver and decoupling) and littap (core and encoder) |
+| layout/refcore.tcl, layout/comparator.tcl | the Magic scripts that draw the reference core, and the comparator slice with its row of 15, from the PDK's device generators and kit cells |
 | rtl/encoder.sv | bubble-correcting thermometer-to-binary encoder: majority vote and a binary search of the voted code |
 | model/littap.sv, model/littap_parameters.sv | the real-number model of the converter for Verilator, around the encoder RTL, and the package that reads its parameter file |
 | flow/ | the encoder through the stock OpenROAD flow on sky130hd (run.tcl, config.mk, constraint.sdc, post_cts.tcl) |
@@ -87,9 +87,9 @@ The preamp gain row is still unmet and stands in `signoff/pending`.
 | scripts/logic.tcl | the logic bench: the encoder's Verilator bench, the model ramp and the Icarus reset test |
 | scripts/datasheet.tcl | writes doc/characteristics.rst and the datasheet's plots from a sign-off run |
 | scripts/mismatch_record.tcl | writes doc/mismatch_ramp.rst from a run of `make mismatch-ramp` |
-| scripts/render.py | KLayout script that renders doc/refcore.png (KLayout runs Python or Ruby, not Tcl) |
+| scripts/render.py | KLayout script that renders doc/refcore.png and doc/comparator.png (KLayout runs Python or Ruby, not Tcl) |
 | tests/ | tests of the measurements, the model and the datasheet generator (tests/cases holds their inputs) and the planted faults (tests/faults) |
-| signoff/ | the sign-off configurations (littap.toml for the converter, refcore.toml for the drawn core), the locked rows copied from the lock, and the list of open items |
+| signoff/ | the sign-off configurations (littap.toml for the converter, refcore.toml and comparator.toml for the drawn blocks), the locked rows copied from the lock, the list of open items and the records of the preamp gain's three attempts (out_of_reach/) |
 | sweeps/ | configurations run outside CI: the crossings and the ramp with mismatch |
 | doc/ | the datasheet with its generated table and plots, the design review, the design notes, the crossings, the mismatch ramp record and the picture of the core |
 
