@@ -7,7 +7,7 @@ LAYOUT_DIR := build/layout
 MODEL_DIR := build/model
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: encoder cosim layout model picture datasheet lock clean test sine logic signoff crossings mismatch-ramp flow
+.PHONY: encoder cosim layout model picture datasheet lock clean test sine logic signoff crossings mismatch-ramp package flow
 .DELETE_ON_ERROR:
 
 encoder: $(ENCODER_DIR)/encoder.spice
@@ -102,6 +102,17 @@ mismatch-ramp: encoder cosim layout
 	signoff sim sweeps/mismatch.toml ramp offset --corner tt --out build/mismatch > build/mismatch.log 2>&1; \
 		status=$$?; cat build/mismatch.log; exit $$status
 	tclsh scripts/mismatch_record.tcl build/mismatch 10 doc/mismatch_ramp.rst
+
+# outside CI: the sine through bond wires at the five corners, references and input on the package
+# ground and then Kelvin-connected to VSSA
+PACKAGE_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+PACKAGE_JOBS := 4
+
+package: encoder cosim layout
+	mkdir -p build
+	signoff sim sweeps/package.toml package package_kelvin --corner $(PACKAGE_CORNERS) -j $(PACKAGE_JOBS) \
+		--out build/package > build/package.log 2>&1; status=$$?; cat build/package.log; exit $$status
+	tclsh scripts/package_record.tcl build/package doc/package.rst
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -46,6 +46,73 @@ xdeca2 VSSA VSSA VDDA VDDA sky130_fd_sc_hd__decap_12
 xdeca3 VSSA VSSA VDDA VDDA sky130_fd_sc_hd__decap_12
 xdeca4 VSSA VSSA VDDA VDDA sky130_fd_sc_hd__decap_12
 
+* supply decoupling
+* The latches draw about 1 pC at each clock edge. Close it here, because through 1 nH bond
+* wires it rings both grounds against the references' ground and the taps follow VSSA.
+xcd1 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ 4 pF unit, 25 hold the latch charge per edge to a few mV
+xcd2 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcd3 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcd4 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcd5 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcd6 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcd7 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcd8 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcd9 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcd10 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcd11 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcd12 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcd13 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcd14 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcd15 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcd16 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcd17 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcd18 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcd19 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcd20 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcd21 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcd22 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcd23 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcd24 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcd25 VSS VDDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+
+xca1 VSSA VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ 4 pF unit, 13 tie VDDA to VSSA for the cross caps on VDDA
+xca2 VSSA VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xca3 VSSA VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xca4 VSSA VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xca5 VSSA VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xca6 VSSA VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xca7 VSSA VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xca8 VSSA VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xca9 VSSA VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xca10 VSSA VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xca11 VSSA VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xca12 VSSA VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xca13 VSSA VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+
+* cross decoupling between the domains
+* The StrongARM's common-mode kick enters the preamp outputs and would return to VSS through
+* the package. Each cap has its gate on the other domain's supply to stay in inversion,
+* because a MOS capacitor between the two grounds at 0 V has under a third of the capacitance.
+xcx1 VSS VDDA VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ 9 and 9 give about 50 pF from VSSA to VSS
+xcx2 VSS VDDA VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcx3 VSS VDDA VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcx4 VSS VDDA VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcx5 VSS VDDA VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcx6 VSS VDDA VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcx7 VSS VDDA VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcx8 VSS VDDA VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcx9 VSS VDDA VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+
+xcy1 VSSA VDDD VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcy2 VSSA VDDD VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcy3 VSSA VDDD VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcy4 VSSA VDDD VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcy5 VSSA VDDD VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcy6 VSSA VDDD VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcy7 VSSA VDDD VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcy8 VSSA VDDD VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xcy9 VSSA VDDD VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+
 * estimated wire, 373 um row at the 24.84 um tap pitch, 0.15 fF/um
 cw_vin VIN VSSA 56f
 cw_clkc CLKC VSS 56f

@@ -1,0 +1,40 @@
+littap package_kelvin: the package bench with the references and input referred to the VSSA pin through a sense route of their own
+
+.include ../cells/littap.spice
+.include package_feeds.spice
+.include clock.spice
+.include loads.spice
+.param clock_start=20n
+
+* bond wires, regulator feed and package capacitors
+.param pin_l=1n pin_r=0.5 board_r=0.5 package_c=100p
+
+xdut VIN VREFP VREFN IBIAS CLK RST_N DOUT3 DOUT2 DOUT1 DOUT0 VDDA VDDD VSSA VSS littap
+
+* references and input referred to the VSSA pin
+* The sense route carries the sources' own return current only, none of the macro's supply current.
+rsense VSSA sense_wire {pin_r}
+lsense sense_wire sense {pin_l}
+vrefp vrefp_source sense 1.5
+vrefn vrefn_source sense 0.9
+
+* 63 cycles in 128 samples; the taps are read at mid-scale before the clock starts
+vin vin_source sense sin(1.2 0.3 123.046875meg 20n)
+
+.control
+set num_threads=1
+save v(vsup) v(xdut.xcore.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(xdut.xcore.l8) v(xdut.xcore.t8) v(sense)
++ v(vssa) v(vss) i(vdda) i(vddd) i(vrefp) i(lpina) i(lpind) i(lpinsa) i(lpins)
+tran 40p 572n
+
+* ladder, tap and grounds against the references' ground, which sets both the taps and VIN
+let ladder8 = v(xdut.xcore.l8) - v(sense)
+let tap8 = v(xdut.xcore.t8) - v(sense)
+let vssa_bounce = v(vssa) - v(sense)
+let vss_bounce = v(vss) - v(sense)
+set wr_singlescale
+set wr_vecnames
+wrdata package.txt v(vsup) v(xdut.xcore.clkc) v(dout3) v(dout2) v(dout1) v(dout0) ladder8 tap8 vssa_bounce vss_bounce
++ i(vdda) i(vddd) i(vrefp) i(lpina) i(lpind) i(lpinsa) i(lpins)
+.endc
+.end

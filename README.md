@@ -87,10 +87,11 @@ The preamp gain row is still unmet and stands in `signoff/pending`.
 | scripts/logic.tcl | the logic bench: the encoder's Verilator bench, the model ramp and the Icarus reset test |
 | scripts/datasheet.tcl | writes doc/characteristics.rst and the datasheet's plots from a sign-off run |
 | scripts/mismatch_record.tcl | writes doc/mismatch_ramp.rst from a run of `make mismatch-ramp` |
+| scripts/package_record.tcl | writes doc/package.rst from a run of `make package` |
 | scripts/render.py | KLayout script that renders doc/refcore.png (KLayout runs Python or Ruby, not Tcl) |
 | tests/ | tests of the measurements, the model and the datasheet generator (tests/cases holds their inputs) and the planted faults (tests/faults) |
 | signoff/ | the sign-off configurations (littap.toml for the converter, refcore.toml for the drawn core), the locked rows copied from the lock, and the list of open items |
-| sweeps/ | configurations run outside CI: the crossings and the ramp with mismatch |
+| sweeps/ | configurations run outside CI: the crossings, the ramp with mismatch and the sine through bond wires |
 | doc/ | the datasheet with its generated table and plots, the design review, the design notes, the crossings, the mismatch ramp record and the picture of the core |
 
 ## Running
@@ -114,6 +115,7 @@ The tests of the measurement scripts:
 | `make picture` | renders doc/refcore.png from the layout |
 | `make crossings` | block benches and `convert` at the four crossing corners (outside CI); doc/crossings.rst records the result |
 | `make mismatch-ramp` | the ramp at tt over 10 mismatch samples beside the offset bench, and regenerates doc/mismatch_ramp.rst (outside CI) |
+| `make package` | the sine with every supply and ground pin through a bond wire at the five corners, and regenerates doc/package.rst (outside CI) |
 | `make model` | builds the model's Verilator testbenches in build/model |
 | `make logic` | the logic bench into build/logic |
 | `make flow` | the encoder's OpenROAD flow into build/flow |
