@@ -66,6 +66,22 @@ DOUT load                                        one kit flip-flop input per bit
 
 The five corners that every bench runs are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors), ss_hot (1.62 V, 125 C, high), ff_cold (1.98 V, -40 C, low) and ff_hot (1.98 V, 125 C, low).
 
+Supply and ground connection
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each comparator-side tap is held to VSSA by its capacitor above 7 to 25 MHz, so any voltage between VSSA and the ground of the reference buffers and the input source reaches the comparators as tap error. The macro closes its own switching current in about 220 pF of MOS decoupling, part of which ties VSSA to VSS, and needs no more than the package provides below. With this connection the tap-8 error and the ladder-side ripple stay within their 5 mV at all five corners (``make package``, recorded in the Package record).
+
+=============================================== ================================================
+Connection                                       Condition
+=============================================== ================================================
+VDDA, VDDD, VSSA, VSS                            each on its own route of at most 1 nH and 0.5 ohm to the package
+Supply decoupling                                100 pF from VDDA and from VDDD to the package ground, at the package end of the route
+VSSA and VSS                                     joined at the package ground
+VIN and the references                           referred to that package ground
+=============================================== ================================================
+
+The reference buffers and the input source must not be referred to the VSSA pin through a sense route of their own, because that route carries their return current. With 1 nH and 0.5 ohm in it, the ladder-side ripple reached 6.72 mV at ff_cold. Pin routes of 2 nH gave 5.76 mV of tap error and 6.37 mV of ripple at ff_cold. The macro's decoupling is in its schematic, and these figures come from the schematic with the extracted reference core.
+
 Electrical characteristics
 --------------------------
 

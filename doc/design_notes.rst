@@ -439,6 +439,77 @@ Wiring capacitance
 
 Most of the capacitance at each T_k belongs to the tap capacitor itself, between its poly fingers and its VSSA source and drain strips. A scratch Magic extraction of the capacitor cell alone gives 16.2 fF of it. The remaining 3.6 fF is the gate's comparator-side wiring and the 14.5 um of metal2 from the gate to the top edge of the core. The route from the top edge to the preamp lies outside the core and is not in the extraction.
 
+Supply and ground bounce
+------------------------
+
+``package`` and ``package_kelvin`` (``sweeps/package.toml``, ``make package``) run the sine bench with every supply and ground pin through 1 nH and 0.5 ohm, as the Package record describes. Their figures are taken against the ground of the reference sources, because that ground sets both the taps and VIN, and each comparator decides on VIN less its tap. A tap that follows VSSA would read no error against VSSA and still be wrong at the comparator. In ``package`` the references' ground is the package ground. The rows marked scratch come from copies of ``package`` at tt with a 117.19 MHz input (15 cycles in 32 measured samples) and a 200 ps maximum step. Where a row names plain capacitors, they were placed between the macro's pins as ideal elements.
+
+Taps riding on VSSA
+   With the macro as it was (eight decap_12 cells on VDDD and four on VDDA, 52 fF each at tt), ``package`` at tt gave 9.89 mV of tap error and 13.68 mV of ladder-side ripple, against 3.58 and 0.81 mV in ``sine``. VSSA moved by up to 19.5 mV and VSS by up to 72.0 mV against the package ground. The tap capacitors hold each comparator-side tap to VSSA above 7 to 25 MHz (1.8 pF against 3.6 to 12.4 kohm), and VIN, fed from 50 ohm, does not follow. Folded over the clock period, the scratch run's tap 8 followed VSSA within 0.7 mV at every phase.
+
+   With bond wires on VDDA and VSSA only, the scratch tap error was 11.5 mV (VSSA 21.0 mV). With them on VDDD and VSS only, it was 3.7 mV (VSSA 0.6 mV, VSS 71.2 mV). The drive is therefore current in the analog pins, not the bounce of VSS. The preamplifiers and the bias draw steady current, yet at each falling clock edge the VSSA pin current rose by 0.7 mA while that of VDDA fell by 0.6 mA. This common-mode current of about 1.3 mA enters the analog domain from the latches, as the StrongARM's common-mode kick on the preamplifier outputs, and returns to VSS through the package ground. It rings the analog pins at about 3.3 GHz against the macro's own capacitance. The digital pins carried up to 6.0 mA (VDDD) and 5.1 mA (VSS) about their mean, because 0.41 pF of decap_12 cells cannot hold the latches' charge of about 1 pC per clock edge (0.54 mA from VDDD at 250 MHz).
+
+Decoupling inside each domain
+   Capacitors from each supply to its own ground leave the kick's return path through the package, and a capacitor between the grounds alone passes the bounce of VSS into VSSA. Only both together held the rows. Scratch runs, ideal capacitors:
+
+   ==============================================================  ===============  ==================
+   Capacitors added                                                Tap error (mV)   Ladder ripple (mV)
+   ==============================================================  ===============  ==================
+   none                                                            9.70             13.56
+   50 pF VDDD-VSS                                                  10.09            16.12
+   50 pF VDDD-VSS, 50 pF VDDA-VSSA                                 9.50             15.51
+   200 pF VDDD-VSS, 200 pF VDDA-VSSA                               8.91             19.93
+   50 pF VSSA-VSS through 3 ohm                                    9.59             18.49
+   50 pF VDDD-VSS, 50 pF VSSA-VSS through 3 ohm                    5.30             2.36
+   100 pF VDDD-VSS, 50 pF VDDA-VSSA, 20 pF VSSA-VSS through 3 ohm  4.30             2.35
+   100 pF VDDD-VSS, 50 pF VDDA-VSSA, 50 pF VSSA-VSS                3.89             2.16
+   100 pF VDDD-VSS, 50 pF VDDA-VSSA, 50 pF VSSA-VSS through 3 ohm  3.76             2.03
+   ==============================================================  ===============  ==================
+
+   The response is not monotonic. 50 pF on each domain with the 50 pF cross capacitor through 3 ohm gave 7.82 mV, more than without the analog capacitor, and this was not traced further.
+
+Decoupling as built
+   ``cells/core.spice`` now holds kit MOS capacitors of one unit, an nfet_01v8 of ten 10 by 5 um fingers (500 um2, 3.96 pF at tt with 1.8 V across it in a scratch AC run). The cross capacitors take their gate from the other domain's supply, so that they stay in inversion. The same unit between VSSA and VSS at 0 V gives 1.13 pF. Through the decoupling of each domain, the two cross sets give about 47 pF from VSSA to VSS, which is the 50 pF of the scratch runs.
+
+   =========  =====  =============  =====  ======  ==================================================
+   Instances  Gate   Other plate    Units  Total   Reason
+   =========  =====  =============  =====  ======  ==================================================
+   xcd        VDDD   VSS            25     99 pF   the latch and clock charge, about 1 pC per edge
+   xca        VDDA   VSSA           13     51 pF   carries the VDDA-side cross set to VSSA
+   xcx        VDDA   VSS            9      36 pF   returns the kick from the preamplifier outputs
+   xcy        VDDD   VSSA           9      36 pF   the same kick, from the other side
+   =========  =====  =============  =====  ======  ==================================================
+
+   The other plate is the source, drain and body of each unit.
+
+   A 3 ohm metal1 resistor (sky130_fd_pr__res_generic_m1) in series with each cross set was tried against the ring. At ff_cold it gave 3.12 mV of tap error and 4.92 mV of ripple against 3.46 and 4.02 mV without it (scratch), so it was left out. The 56 units hold 28,000 um2 of gate, about 31,000 um2 with their diffusion, which the comparator row's floorplan must provide. They are not drawn yet.
+
+   ``package`` before and after, from ``signoff sim`` runs of the committed deck at 40 ps and 128 samples. The runs before used a copy of the macro as it was, and the runs after are those of the Package record:
+
+   ==========================================  =========  ========  ==============  =============
+   Figure                                      tt before  tt after  ff_cold before  ff_cold after
+   ==========================================  =========  ========  ==============  =============
+   Tap-8 error at the decision instants (mV)   9.89       3.35      16.09           2.96
+   Ladder-side ripple at tap 8 (mV)            13.68      2.68      16.38           4.44
+   VSSA against the package ground (mV)        19.51      4.07      34.84           5.28
+   VSS against the package ground (mV)         71.97      4.68      122.17          7.78
+   VDDD pin current about its mean (mA)        6.04       1.08      8.43            1.26
+   VSS pin current about its mean (mA)         5.13       1.06      7.56            1.22
+   ==========================================  =========  ========  ==============  =============
+
+   In the sign-off benches, ``sine`` gave 0.755 mV of ripple and 3.667 mV of tap error at tt, and 0.868 mV and 3.229 mV at ff_cold, with 25.53 and 25.76 dB of SNDR and 5.623 mW at tt (``signoff sim signoff/littap.toml sine --corner tt,ff_cold``). The README's run before the change gave 0.81 mV, 3.58 mV, 25.53 dB and 5.62 mW at tt. ``convert`` at tt gave no wrong code.
+
+Kick at the DOUT edge
+   The ladder-side peak left in ``package`` at ff_cold is a kick about 25 ps wide as DOUT changes after the falling clock edge. VSSA and VSS move together in it by 4 to 8 mV against the package ground while the pin currents stay smooth, so the decoupling, which ties the domains to each other, cannot hold it. Note also that the substrate capacitance of the extracted reference core (112 fF in all) returns to the simulation ground, which in these benches is the package ground and not VSSA.
+
+References and input on VSSA
+   With the macro as it was and the sources referred to the VSSA pin through a sense route of their own (1 nH and 0.5 ohm), the scratch tap error was 3.30 mV, but the ladder-side ripple was 9.95 mV. An ideal sense of the VSSA pin gave 3.73 and 9.40 mV. The references' ground alone therefore did not mend the macro as it was.
+
+   After the change, ``package_kelvin`` missed the ripple limit at tt, ff_cold and ff_hot (5.42, 6.72 and 6.33 mV) and met the tap-error limit with 4.77 mV at most (ff_hot), against 4.44 and 3.82 mV at most in ``package``. VSSA now stays within 5.3 mV of the package ground, and the sense route, which carries the sources' own return current through its 1 nH, moves the references' ground by more than that (VSSA against it reached 9.20 mV at ff_cold). An ideal sense of the VSSA pin (a controlled source in the bench) gave 1.69 and 2.70 mV of ripple at tt and ff_cold (scratch), so the route fails and not the choice of VSSA. The datasheet therefore asks for the package ground.
+
+Bond wires of 2 nH
+   With 2 nH on every pin (``signoff sim sweeps/package.toml package --corner ff_cold --at pin_l=2e-9``), ff_cold gave 5.76 mV of tap error and 6.37 mV of ripple, so the datasheet gives 1 nH.
+
 Stretch benches
 ---------------
 
@@ -457,6 +528,7 @@ loads.spice            the DOUT flip-flops
 harness.spice          the three files above, for every converter bench at 250 MS/s
 encoder_pins.spice     the encoder's pin capacitance on THERM, CLKD and RSTD (``ramp``, ``sine300``, ``bypass``)
 encoder_cosim.spice    the encoder RTL through d_cosim with its bridges (``ramp``, ``sine300``)
+package_feeds.spice    supplies and grounds through bond wires with package capacitors (``package``, ``package_kelvin``)
 =====================  ==========================================================================
 
 Clock period as a harness parameter

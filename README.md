@@ -52,7 +52,7 @@ The gate and impedance rows are held in both configurations with the same figure
 
 The four planted faults are caught: the gate-tie fault (the PMOS gates of the transmission gates tied to VDDA in the layout and the schematic, `tests/faults/gate_tie.patch`) by `convert` at tt, the layout fault (one gate's ladder-side via left out, `tests/faults/missing_tap_contact.patch`) by LVS of refcore, the comparator-area fault (the preamp pair at the generator's minimum size, `tests/faults/comparator_area.patch`) by `sndr`, and the encoder fault (the top bit's majority vote dropped, `tests/faults/encoder_vote.patch`) by the logic bench.
 
-Outside CI, doc/crossings.rst gives every block bench and `convert` at the four crossing corners, and doc/mismatch_ramp.rst the ramp at tt over 10 mismatch samples (sigma of the 150 transition levels 3.31 mV, DNL up to 0.31 LSB and INL up to 0.32 LSB).
+Outside CI, doc/crossings.rst gives every block bench and `convert` at the four crossing corners, and doc/mismatch_ramp.rst the ramp at tt over 10 mismatch samples (sigma of the 150 transition levels 3.31 mV, DNL up to 0.31 LSB and INL up to 0.32 LSB). doc/package.rst gives the sine with every supply and ground pin through 1 nH and 0.5 ohm at the five corners (tap-8 error up to 3.82 mV at ss_cold and ladder-side ripple up to 4.44 mV at ff_cold, against 5 mV each).
 
 The preamp gain row is still unmet and stands in `signoff/pending`.
 
@@ -92,7 +92,7 @@ The preamp gain row is still unmet and stands in `signoff/pending`.
 | tests/ | tests of the measurements, the model and the datasheet generator (tests/cases holds their inputs) and the planted faults (tests/faults) |
 | signoff/ | the sign-off configurations (littap.toml for the converter, refcore.toml for the drawn core), the locked rows copied from the lock, and the list of open items |
 | sweeps/ | configurations run outside CI: the crossings, the ramp with mismatch and the sine through bond wires |
-| doc/ | the datasheet with its generated table and plots, the design review, the design notes, the crossings, the mismatch ramp record and the picture of the core |
+| doc/ | the datasheet with its generated table and plots, the design review, the design notes, the crossings, the mismatch ramp and package records and the picture of the core |
 
 ## Running
 
