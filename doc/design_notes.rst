@@ -449,7 +449,7 @@ Taps riding on VSSA
 
    With bond wires on VDDA and VSSA only, the scratch tap error was 11.5 mV (VSSA 21.0 mV). With them on VDDD and VSS only, it was 3.7 mV (VSSA 0.6 mV, VSS 71.2 mV). The drive is therefore current in the analog pins, not the bounce of VSS. The preamplifiers and the bias draw steady current, yet at each falling clock edge the VSSA pin current rose by 0.7 mA while that of VDDA fell by 0.6 mA. This common-mode current of about 1.3 mA enters the analog domain from the latches, as the StrongARM's common-mode kick on the preamplifier outputs, and returns to VSS through the package ground. It rings the analog pins at about 3.3 GHz against the macro's own capacitance. The digital pins carried up to 6.0 mA (VDDD) and 5.1 mA (VSS) about their mean, because 0.41 pF of decap_12 cells cannot hold the latches' charge of about 1 pC per clock edge (0.54 mA from VDDD at 250 MHz).
 
-Decoupling inside each domain
+Decoupling trials
    Capacitors from each supply to its own ground leave the kick's return path through the package, and a capacitor between the grounds alone passes the bounce of VSS into VSSA. Only both together held the rows. Scratch runs, ideal capacitors:
 
    ==============================================================  ===============  ==================
@@ -500,7 +500,7 @@ Decoupling as built
    In the sign-off benches, ``sine`` gave 0.755 mV of ripple and 3.667 mV of tap error at tt, and 0.868 mV and 3.229 mV at ff_cold, with 25.53 and 25.76 dB of SNDR and 5.623 mW at tt (``signoff sim signoff/littap.toml sine --corner tt,ff_cold``). The README's run before the change gave 0.81 mV, 3.58 mV, 25.53 dB and 5.62 mW at tt. ``convert`` at tt gave no wrong code.
 
 Kick at the DOUT edge
-   The ladder-side peak left in ``package`` at ff_cold is a kick about 25 ps wide as DOUT changes after the falling clock edge. VSSA and VSS move together in it by 4 to 8 mV against the package ground while the pin currents stay smooth, so the decoupling, which ties the domains to each other, cannot hold it. Note also that the substrate capacitance of the extracted reference core (112 fF in all) returns to the simulation ground, which in these benches is the package ground and not VSSA.
+   The ladder-side peak left in ``package`` at ff_cold is a kick about 25 ps wide as DOUT changes after the falling clock edge. VSSA and VSS move together in it by 4 to 8 mV against the package ground while the pin currents stay smooth, so decoupling between the rails cannot hold it. Note also that the substrate capacitance of the extracted reference core (112 fF in all) returns to the simulation ground, which in these benches is the package ground and not VSSA.
 
 References and input on VSSA
    With the macro as it was and the sources referred to the VSSA pin through a sense route of their own (1 nH and 0.5 ohm), the scratch tap error was 3.30 mV, but the ladder-side ripple was 9.95 mV. An ideal sense of the VSSA pin gave 3.73 and 9.40 mV. The references' ground alone therefore did not mend the macro as it was.
