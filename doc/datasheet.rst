@@ -75,6 +75,7 @@ Each comparator-side tap is held to VSSA by its capacitor above 7 to 25 MHz, so 
 Connection                                       Condition
 =============================================== ================================================
 VDDA, VDDD, VSSA, VSS                            each on its own route of at most 1 nH and 0.5 ohm to the package
+Supply sources                                   regulated, each through 0.5 ohm of board route to the package
 Supply decoupling                                100 pF from VDDA and from VDDD to the package ground, at the package end of the route
 VSSA and VSS                                     joined at the package ground
 VIN and the references                           referred to that package ground
