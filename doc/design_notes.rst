@@ -497,7 +497,7 @@ Decoupling as built
    VSS pin current about its mean (mA)         5.13       1.06      7.56            1.22
    ==========================================  =========  ========  ==============  =============
 
-   In the sign-off benches, ``sine`` gave 0.755 mV of ripple and 3.667 mV of tap error at tt, and 0.868 mV and 3.229 mV at ff_cold, with 25.53 and 25.76 dB of SNDR and 5.623 mW at tt (``signoff sim signoff/littap.toml sine --corner tt,ff_cold``). The README's run before the change gave 0.81 mV, 3.58 mV, 25.53 dB and 5.62 mW at tt. ``convert`` at tt gave no wrong code.
+   In the sign-off benches, ``sine`` gave 0.755 mV of ripple and 3.667 mV of tap error at tt, and 0.868 mV and 3.229 mV at ff_cold, with 25.53 and 25.76 dB of SNDR and 5.623 mW at tt (``signoff sim signoff/littap.toml sine --corner tt,ff_cold``). The README's run before the change gave 0.81 mV, 3.58 mV, 25.53 dB and 5.62 mW at tt. ``convert`` at tt gave no wrong code, and ``gates``, ``bias``, ``ramp``, ``bypass``, ``sine300`` and ``agreement`` at tt met their rows (Ron 4.59 to 7.97 kohm, 668 ohm at tap 8, 3.17% tail error, DNL 0.062 and INL 0.130 LSB, ripple ratio 0.166, no missing code at 300 MS/s, 0.0072 LSB of model agreement).
 
 Kick at the DOUT edge
    The ladder-side peak left in ``package`` at ff_cold is a kick about 25 ps wide as DOUT changes after the falling clock edge. VSSA and VSS move together in it by 4 to 8 mV against the package ground while the pin currents stay smooth, so decoupling between the rails cannot hold it. Note also that the substrate capacitance of the extracted reference core (112 fF in all) returns to the simulation ground, which in these benches is the package ground and not VSSA.
