@@ -30,21 +30,21 @@ Each ladder tap reaches its comparator through an always-on transmission gate. T
 Ports
 -----
 
-========= ========== ============== ===========================================================
-Port      Direction  Level          Function
-========= ========== ============== ===========================================================
-VIN       analog in  0.9 to 1.5 V   input, 15 preamplifier gates in parallel
-VREFP     analog in  1.5 V          top of the ladder, about 1 mA from a buffer
-VREFN     analog in  0.9 V          bottom of the ladder, about 1 mA into a buffer
-IBIAS     analog in  20 uA          bias current into the pin, sets 100 uA in each preamplifier
-CLK       digital in rail to rail   sampling clock, rising edge samples
-RST_N     digital in rail to rail   asynchronous reset of the encoder, active low
-DOUT[3:0] digital out rail to rail  binary code, changes after the falling edge of CLK
-VDDA      supply     1.62 to 1.98 V preamplifiers, bias, transmission-gate NMOS gates
-VDDD      supply     1.62 to 1.98 V latches, clock driver, encoder
-VSSA      ground     0 V            reference core, preamplifiers and bias
-VSS       ground     0 V            latches, clock driver and encoder
-========= ========== ============== ===========================================================
+========= =========== ============== ===========================================================
+Port      Direction   Level          Function
+========= =========== ============== ===========================================================
+VIN       analog in   0.9 to 1.5 V   input, 15 preamplifier gates in parallel
+VREFP     analog in   1.5 V          top of the ladder, about 1 mA from a buffer
+VREFN     analog in   0.9 V          bottom of the ladder, about 1 mA into a buffer
+IBIAS     analog in   20 uA          bias current into the pin, sets 100 uA in each preamplifier
+CLK       digital in  rail to rail   sampling clock, rising edge samples
+RST_N     digital in  rail to rail   asynchronous reset of the encoder, active low
+DOUT[3:0] digital out rail to rail   binary code, changes after the falling edge of CLK
+VDDA      supply      1.62 to 1.98 V preamplifiers, bias, transmission-gate NMOS gates
+VDDD      supply      1.62 to 1.98 V latches, clock driver, encoder
+VSSA      ground      0 V            reference core, preamplifiers and bias
+VSS       ground      0 V            latches, clock driver and encoder
+========= =========== ============== ===========================================================
 
 VSSA and VSS are separate nets in the macro, and the reference core sits on its own substrate region tied to VSSA. They must be joined outside the macro at the package or board ground.
 

@@ -100,8 +100,8 @@ The plan went through three reviews before design work and a second review later
    * - 18
      - With every supply and ground pin through 1 nH and 0.5 ohm and 100 pF from each supply to its ground outside the macro, the tap-8 error at the decisions reached 9.8 mV at tt and 18.0 mV at ff_cold, and the ladder-side peak 24.6 mV at ff_cold. The macro's rails bounced together against the ground to which VIN and the references were referred.
      - serious
-     - BOUNCE_FIX
-     - BOUNCE_COVER
+     - The drive was current in the analog pins. The StrongARM's common-mode kick on the preamplifier outputs, about 1.3 mA at each falling clock edge, entered the analog domain and returned to VSS through the package, and 0.41 pF of decap cells could not hold the latches' charge of about 1 pC an edge. The core now holds about 220 pF of kit MOS decoupling: 99 pF from VDDD to VSS, 51 pF from VDDA to VSSA, and two cross sets of 36 pF from VSS to VDDA and from VSSA to VDDD, which give about 47 pF between the grounds. The datasheet's supply and ground connection gives the pin impedance under which the tap rows hold and asks for the references and VIN to be referred to the package ground.
+     - ``make package`` at the five corners (``sweeps/package.toml``, outside CI), recorded in ``doc/package.rst``; the datasheet's supply and ground connection
    * - 19
      - The gain row's record overstated what is out of reach (one attempt scaled current, width and load together and could not move the gain) and understated its worst figure (4.66 at the ss_hot_rclow crossing against the 4.90 quoted).
      - documentation
