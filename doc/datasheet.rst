@@ -86,7 +86,7 @@ The reference buffers and the input source must not be referred to the VSSA pin 
 Electrical characteristics
 --------------------------
 
-Every figure in the table below comes from the clean-clone run of ``.ci/run`` whose results the README gives, through ``make datasheet``. Min and Max are taken over the five corners and Typ is the tt figure. A row measured at one corner only gives its corner in brackets. The Netlist column says what was simulated: ``extracted`` or ``schematic`` as the sign-off run reports it. The converter benches (sine, sine300, ramp, convert, bypass) simulate the reference core as extracted from its layout (capacitance only) with schematic comparators, bias and clock driver, and the sign-off run reports them as schematic even so. The model rows (sndr, agreement) come from the real-number model, whose parameters are simulated on the same netlists at the bench's corner.
+Every figure in the table below comes from the clean-clone run of ``.ci/run`` whose results the README gives, through ``make datasheet``. Min and Max are taken over the five corners and Typ is the tt figure. A row measured at one corner only gives its corner in brackets. The Netlist column says what was simulated: ``extracted`` or ``schematic`` as the sign-off run reports it. The converter benches (sine, sine300, ramp, convert, bypass) simulate the reference core and the 15 comparator slices as extracted from their layouts (capacitance only) with the schematic bias, clock driver and decoupling, and the sign-off run reports them as schematic even so. The offset rows and the preamplifier's gain, bandwidth and output common mode are taken on the extracted slice, and the tail margin on a schematic copy of the preamplifier beside it. The bias rows are schematic, with the drawn metal4 rail bus as kit resistors. The model rows (sndr, agreement) come from the real-number model, whose parameters are simulated on the same netlists (the extracted slices among them) at the bench's corner.
 
 .. include:: characteristics.rst
 
@@ -152,6 +152,6 @@ The gates keep the comparators' kickback and the input's feedthrough off the lad
 Unmet figures
 -------------
 
-The preamplifier gain is under its limit of 6 at the hot corners: 4.90 at ff_hot and 5.97 at ss_hot, against 6.26 at tt (preamp bench, schematic). At the crossings of the corner ranges it falls to 4.66 at ss_hot_rclow (ss devices, 1.62 V, 125 C, low resistors), which is the worst figure. With a fixed bias current, a tail held within 5% of five times IBIAS and the 1.2 V floor on the output common mode at ss_hot, the gain at ff_hot is bounded near 5.4 whatever the load resistors, and three attempts are recorded in the design notes. The comparator offset it feeds still meets its limit at both hot corners (offset rows above), and the row stays listed in ``signoff/pending`` with its worst figure.
+The preamplifier gain is under its limit of 6 at the hot corners: 4.93 at ff_hot and 5.94 at ss_hot, against 6.29 at tt (preamp bench, extracted slice). At the crossings of the corner ranges it falls to 4.65 at ss_hot_rclow (ss devices, 1.62 V, 125 C, low resistors), which is the worst figure. With a fixed bias current, a tail held within 5% of five times IBIAS and the 1.2 V floor on the output common mode at ss_hot, the gain at ff_hot is bounded near 5.4 whatever the load resistors, and three attempts are recorded in the design notes. The comparator offset it feeds still meets its limit at both hot corners (offset rows above), and the row stays listed in ``signoff/pending`` with its worst figure.
 
-A bias current that scales as 1/R of res_high_po, as a reference voltage across a res_high_po resistor gives, holds a gain of 6 at every corner once the load resistors are lengthened from 13.0 to 15.4 um. This rests on one scratch run of the preamp bench at the five corners, in which the fixed 20 uA was replaced by the current of a fixed voltage across seven res_high_po units of the load's length, copied into the IBIAS pin (20 uA at tt, 16.9 to 23.7 uA over the corners, as the design notes describe). The gain was 6.01 (ff_hot) to 8.12 (ss_cold), the output common mode 1.202 V or more and the bandwidth 0.965 GHz or more. At the two 1.62 V, 125 C crossings it reached 5.83 and 5.84. With the present 13.0 um loads the same current gives 5.31 at ss_hot and 5.21 at ff_hot. The macro is specified and signed off with the fixed 20 uA.
+A bias current that scales as 1/R of res_high_po, as a reference voltage across a res_high_po resistor gives, holds a gain of 6 at every corner once the load resistors are lengthened by about a fifth. This rests on one scratch run of the preamp bench at the five corners on the schematic with the earlier load of one 13.0 um unit a side, lengthened to 15.4 um (the drawn load is two 5.97 um units in series), in which the fixed 20 uA was replaced by the current of a fixed voltage across seven res_high_po units of the load's length, copied into the IBIAS pin (20 uA at tt, 16.9 to 23.7 uA over the corners, as the design notes describe). The gain was 6.01 (ff_hot) to 8.12 (ss_cold), the output common mode 1.202 V or more and the bandwidth 0.965 GHz or more. At the two 1.62 V, 125 C crossings it reached 5.83 and 5.84. With the present 13.0 um loads the same current gives 5.31 at ss_hot and 5.21 at ff_hot. The macro is specified and signed off with the fixed 20 uA.
