@@ -362,6 +362,8 @@ Converter benches over the CI time
 
    The first ``convert``, ``sine`` and ``ramp`` rows at 40 ps were run before littap was split into its core and the encoder. The split ``sine`` at tt gave the same 16,599 points and the same four figures. At ss_cold the committed decks ran through. ``convert`` gave 0 code errors (4,491 points, 152 s), ``sine`` 0.434 mV, 2.210 mV, 0 codes and 4.571 mW (16,144 points, 548 s), and ``ramp`` DNL 0.0623 and INL 0.0718 LSB (16,007 points, 150 s).
 
+   With the slices drawn, every converter bench simulates 15 extracted comparators (59 devices and about 150 capacitors each) in place of the schematic ones. ``sine`` and ``bypass`` now allow a 200 ps maximum step to pay for them. ``sine`` at tt then took 8.0 minutes on the extracted slices against 9.6 minutes before at 40 ps, with 0.770 mV of ripple, 3.888 mV of tap error and 25.69 dB (``signoff sim signoff/littap.toml sine --corner tt``, on a machine shared with other runs). As the next entry shows, the longer step reads the ripple peak about 0.02 mV low, against the 5 mV limit.
+
 Ripple read from a 50 ps kick
    The ladder-side ripple of ``sine`` peaks about 0.45 ns after each falling clock edge, in a kick about 50 ps wide, and the script reads the peak from the points that ngspice writes. Any change of the step pattern therefore moves the figure. Over 52 to 100 ns at tt (scratch runs of ``sine`` cut to 100 ns) the peak read 0.510 mV with the 40 ps cap, 0.503 mV with 50 ps, 0.487 mV with 100 and 200 ps, and 0.527 mV with 10 ps. The tap error at the decisions in the same window read 1.509, 1.533, 1.518, 1.520 and 1.540 mV. The 40 ps cap itself thus reads the ripple about 0.02 mV low and the tap error about 0.03 mV low. A 50 ps cap saved nothing (83 s against 81 s for the 100 ns), and from 100 ps up the whole ``sine`` read the ripple 0.020 to 0.022 mV lower, so ``sine`` keeps the 40 ps cap. ``option trtol=1`` with a 200 ps cap read 0.529 mV and 1.535 mV, but took 136 s.
 
@@ -546,7 +548,7 @@ Ports
 Checks
    ``signoff run -j 2 signoff/comparator.toml`` ends SIGNOFF PASS. The slice and the row have no error in the kit's KLayout deck or in Magic's full rules, and both match their schematics in LVS. The slice extracts 59 devices (25 nfet_01v8, 12 nfet_01v8_lvt with the four pair dummies, 14 pfet_01v8, the two pfet_01v8_hvt of buf_1 and six res_high_po units with the two dummies) and 182 fF of wiring capacitance. The row offset_sigma gives 3.03 mV over 30 fixed-seed samples at tt on the extracted slice. The bias is the deck's own schematic there, because a listed cell without a layout holds the row to the schematic only.
 
-   The preamp on the extracted slice was checked at ss_hot, where its bandwidth is lowest, with a scratch copy of ``tb/preamp.spice`` that leaves out the tail-margin probe (the extracted netlist renames the tail device). Each output carries 9.5 fF of wiring.
+   The preamp on the extracted slice was first checked at ss_hot, where its bandwidth is lowest, with a scratch copy of ``tb/preamp.spice`` that leaves out the tail-margin probe (the extracted netlist renames the tail device). Each output carries 9.5 fF of wiring. ``tb/preamp.spice`` now takes gain, bandwidth and output common mode on the extracted comparator, and the tail margin from a schematic preamp on the same bias, input and reference, loaded by its own StrongARM.
 
    ===========  ===========  ===========
    ss_hot       Schematic    Extracted
