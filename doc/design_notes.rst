@@ -337,7 +337,7 @@ Accuracy of the default tolerance
    ``sine`` at tt with reltol=1e-4 gave 0.426 mV of ladder ripple and 2.15 mV of tap error, against 0.424 mV and 2.12 mV at the default reltol (both with KLU and the trapezoidal method). The benches keep the default tolerance.
 
 Converter benches over the CI time
-   The 40 ps print step of every ``tran`` also capped its time step, and every point of ``ramp`` carried the 1,096 transistors of the kit-cell encoder. ``convert`` and ``ramp`` now allow a 2 ns maximum step, and ``ramp`` runs the encoder as its RTL. ``sine`` keeps the 40 ps cap (see the next entry). Above about 1 ns the clock's breakpoints, 1.9 ns apart at most, bind instead of the maximum step, so 1 ns and 2 ns gave the same points within two. The run time follows the Newton iterations more than the points, because longer steps need more iterations and are rejected more often. CPU times on the shared machine varied by up to half for one deck (``convert`` at 40 ps took 168 s and 244 s), so the iterations are the firmer measure.
+   The 40 ps print step of every ``tran`` also capped its time step, and every point of ``ramp`` carried the 1,096 transistors of the kit-cell encoder. ``convert`` and ``ramp`` now allow a 2 ns maximum step, and ``ramp`` runs the encoder as its RTL. ``sine`` kept the 40 ps cap at first (see the next entry). Above about 1 ns the clock's breakpoints, 1.9 ns apart at most, bind instead of the maximum step, so 1 ns and 2 ns gave the same points within two. The run time follows the Newton iterations more than the points, because longer steps need more iterations and are rejected more often. CPU times on the shared machine varied by up to half for one deck (``convert`` at 40 ps took 168 s and 244 s), so the iterations are the firmer measure.
 
    The table gives the runs at tt, all on the schematic. The rows marked scratch are ``signoff sim`` runs of copies of the decks that differ only in the ``tran`` line and, for the kit-cell ``ramp``, in the encoder. The others are ``signoff sim signoff/littap.toml BENCH --corner tt`` on the decks as committed.
 
@@ -365,7 +365,7 @@ Converter benches over the CI time
    With the slices drawn, every converter bench simulates 15 extracted comparators (59 devices and about 150 capacitors each) in place of the schematic ones. ``sine`` and ``bypass`` now allow a 200 ps maximum step to pay for them. ``sine`` at tt then took 8.0 minutes on the extracted slices against 9.6 minutes before at 40 ps, with 0.770 mV of ripple, 3.888 mV of tap error and 25.69 dB (``signoff sim signoff/littap.toml sine --corner tt``, on a machine shared with other runs). As the next entry shows, the longer step reads the ripple peak about 0.02 mV low, against the 5 mV limit.
 
 Ripple read from a 50 ps kick
-   The ladder-side ripple of ``sine`` peaks about 0.45 ns after each falling clock edge, in a kick about 50 ps wide, and the script reads the peak from the points that ngspice writes. Any change of the step pattern therefore moves the figure. Over 52 to 100 ns at tt (scratch runs of ``sine`` cut to 100 ns) the peak read 0.510 mV with the 40 ps cap, 0.503 mV with 50 ps, 0.487 mV with 100 and 200 ps, and 0.527 mV with 10 ps. The tap error at the decisions in the same window read 1.509, 1.533, 1.518, 1.520 and 1.540 mV. The 40 ps cap itself thus reads the ripple about 0.02 mV low and the tap error about 0.03 mV low. A 50 ps cap saved nothing (83 s against 81 s for the 100 ns), and from 100 ps up the whole ``sine`` read the ripple 0.020 to 0.022 mV lower, so ``sine`` keeps the 40 ps cap. ``option trtol=1`` with a 200 ps cap read 0.529 mV and 1.535 mV, but took 136 s.
+   The ladder-side ripple of ``sine`` peaks about 0.45 ns after each falling clock edge, in a kick about 50 ps wide, and the script reads the peak from the points that ngspice writes. Any change of the step pattern therefore moves the figure. Over 52 to 100 ns at tt (scratch runs of ``sine`` cut to 100 ns) the peak read 0.510 mV with the 40 ps cap, 0.503 mV with 50 ps, 0.487 mV with 100 and 200 ps, and 0.527 mV with 10 ps. The tap error at the decisions in the same window read 1.509, 1.533, 1.518, 1.520 and 1.540 mV. The 40 ps cap itself thus reads the ripple about 0.02 mV low and the tap error about 0.03 mV low. A 50 ps cap saved nothing (83 s against 81 s for the 100 ns), and from 100 ps up the whole ``sine`` read the ripple 0.020 to 0.022 mV lower, so ``sine`` kept the 40 ps cap until the comparators were drawn. ``option trtol=1`` with a 200 ps cap read 0.529 mV and 1.535 mV, but took 136 s.
 
 XSPICE lowers trtol
    With the d_cosim encoder, ngspice lowered trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), and ``ramp`` with a 200 ps cap took 33,432 points against 17,979 with the kit-cell encoder. ``set xtrtol=7`` in the deck restores the default, which gave 17,401 points and the same codes (scratch runs at tt).
