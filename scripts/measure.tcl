@@ -504,6 +504,27 @@ proc measure::read_log {path names} {
     return $found
 }
 
+# one figure printed by a post script as "name = number"
+proc measure::printed {path name} {
+    set text [join [read_lines $path "post log"] \n]
+    if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+        error "$path: no figure $name"
+    }
+    return $value
+}
+
+# largest distance from a reference value at the given instants
+proc measure::error_at {times values reference instants} {
+    if {[llength $instants] == 0} {
+        error "no instant to read"
+    }
+    set worst 0.0
+    foreach instant $instants {
+        set worst [expr {max($worst, abs([at $times $values $instant] - $reference))}]
+    }
+    return $worst
+}
+
 proc measure::report {name value} {
     puts [format "%s = %.6g" $name $value]
 }

@@ -19,20 +19,6 @@ proc sample_folders {folder bench count} {
     return $found
 }
 
-# one figure printed by a post script as "name = number"
-proc printed {path name} {
-    if {![file readable $path]} {
-        error "no post log $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
-        error "$path: no figure $name"
-    }
-    return $value
-}
-
 # ramp samples
 set rows {}
 set pooled {}
@@ -58,7 +44,7 @@ set all [measure::spread $pooled]
 # offset samples of the same run
 set offsets {}
 foreach path [sample_folders $folder offset 30] {
-    lappend offsets [printed [file join $path post.log] offset_mv]
+    lappend offsets [measure::printed [file join $path post.log] offset_mv]
 }
 set offset [measure::spread $offsets]
 

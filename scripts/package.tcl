@@ -28,14 +28,10 @@ set stop [expr {$start + $samples * $period}]
 # taps and grounds against the references' ground, read before the clock starts
 set before [expr {[lindex $instants 0] - 0.5 * $period}]
 set tap_static [measure::at $times $tap $before]
-set tap_error 0.0
-foreach instant $measured {
-    set tap_error [expr {max($tap_error, abs([measure::at $times $tap $instant] - $tap_static))}]
-}
 set codes [measure::codes_at $table $bits $measured [expr {2.125 * $period}]]
 
 measure::report ladder_ripple_mv [expr {1e3 * [measure::ripple $times $ladder $instants $settle $samples]}]
-measure::report tap_error_mv [expr {1e3 * $tap_error}]
+measure::report tap_error_mv [expr {1e3 * [measure::error_at $times $tap $tap_static $measured]}]
 measure::report missing_codes [measure::missing_codes $codes $levels]
 measure::report power_mw [expr {1e3 * [measure::power $table $currents $start $stop]}]
 measure::report sndr_db [measure::sndr $codes $cycles]

@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] measure.tcl]
+
 # usage: tclsh scripts/package_record.tcl RUN_FOLDER OUTPUT
 lassign $argv folder output
 if {[llength $argv] != 2} {
@@ -16,19 +18,6 @@ set figures {
     vss_bounce_mv {} "VSS against the references' ground, peak (mV)"
     vss_pin_peak_ma {} "VSS pin current about its mean, peak (mA)"
     power_mw {} "Power (mW)"
-}
-
-proc printed {path name} {
-    if {![file readable $path]} {
-        error "no post log $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
-        error "$path: no figure $name"
-    }
-    return $value
 }
 
 proc cell {value} {
@@ -59,7 +48,7 @@ foreach bench $benches {
         puts $channel "   * - $label"
         puts $channel "     - $limit"
         foreach corner $corners {
-            set value [printed [file join $folder spec $bench $corner post.log] $name]
+            set value [measure::printed [file join $folder spec $bench $corner post.log] $name]
             puts $channel "     - [cell $value]"
         }
     }

@@ -20,14 +20,10 @@ set tap_static [measure::at $times $tap [expr {[lindex $instants 0] - 0.5 * $per
 set start [lindex $measured 0]
 set stop [expr {$start + $samples * $period}]
 
-set tap_error 0.0
-foreach instant $measured {
-    set tap_error [expr {max($tap_error, abs([measure::at $times $tap $instant] - $tap_static))}]
-}
 set codes [measure::codes_at $table $bits $measured [expr {2.125 * $period}]]
 
 measure::report ladder_ripple_mv [expr {1e3 * [measure::ripple $times $ladder $instants $settle $samples]}]
-measure::report tap_error_mv [expr {1e3 * $tap_error}]
+measure::report tap_error_mv [expr {1e3 * [measure::error_at $times $tap $tap_static $measured]}]
 measure::report missing_codes [measure::missing_codes $codes $levels]
 measure::report power_mw [expr {1e3 * [measure::power $table $currents $start $stop]}]
 measure::report sndr_db [measure::sndr $codes 63]

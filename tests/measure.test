@@ -80,6 +80,20 @@ test average-window {only the window counts} -body {
     near [measure::average {0 1 2 3 4} {0 0 2 2 8} 1 3] 1.5 1e-12
 } -result 1
 
+test error-at-known {the largest distance from the reference at the instants, by interpolation} -body {
+    list [near [measure::error_at {0 1 2 3 4} {1.0 1.002 0.995 1.0 1.0} 1.0 {1.5 3}] 0.0015 1e-12] \
+        [near [measure::error_at {0 1 2 3 4} {1.0 1.002 0.995 1.0 1.0} 1.0 {1 2}] 0.005 1e-12]
+} -result {1 1}
+
+test error-at-order {the worst is found whichever instant comes first} -body {
+    list [near [measure::error_at {0 1 2} {0.0 0.003 -0.001} 0.0 {1 2}] 0.003 1e-12] \
+        [near [measure::error_at {0 1 2} {0.0 -0.001 0.003} 0.0 {1 2}] 0.003 1e-12]
+} -result {1 1}
+
+test error-at-none {no instant fails} -body {
+    measure::error_at {0 1 2} {0 1 2} 0.0 {}
+} -returnCodes error -match glob -result {no instant*}
+
 test peak-both-signs {the larger deviation wins whichever sign comes first} -body {
     list [near [measure::peak_deviation {0 1 2 3 4} {1.0 1.003 0.996 1.0 1.0} 1.0 0.5 3.5] 0.004 1e-12] \
         [near [measure::peak_deviation {0 1 2 3 4} {1.0 0.997 1.004 1.0 1.0} 1.0 0.5 3.5] 0.004 1e-12]
@@ -823,6 +837,31 @@ test worst-garbled {a garbled value fails} -body {
 test worst-empty {no values fail} -body {
     measure::worst {}
 } -returnCodes error -match glob -result {no values*}
+
+# figures printed by post scripts
+
+test printed-known {a figure is read by its name, not by its neighbour's} -body {
+    set folder [makeDirectory printed]
+    set path [file join $folder post.log]
+    makeFile "offset_mv = -1.25\noffset_mv_sigma = 9\ngain = 6.1\n" post.log $folder
+    list [measure::printed $path offset_mv] [measure::printed $path gain]
+} -result {-1.25 6.1}
+
+test printed-missing-file {a missing log fails} -body {
+    measure::printed [file join [configure -tmpdir] no_such_post.log] gain
+} -returnCodes error -match glob -result {no post log*}
+
+test printed-garbled {a figure that is no number fails} -body {
+    set folder [makeDirectory printed_garbled]
+    makeFile "gain = six\n" post.log $folder
+    measure::printed [file join $folder post.log] gain
+} -returnCodes error -match glob -result {*no figure gain}
+
+test printed-absent {a figure that is not printed fails} -body {
+    set folder [makeDirectory printed_absent]
+    makeFile "bandwidth_ghz = 1.2\n" post.log $folder
+    measure::printed [file join $folder post.log] gain
+} -returnCodes error -match glob -result {*no figure gain}
 
 set failed $tcltest::numTests(Failed)
 cleanupTests
