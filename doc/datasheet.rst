@@ -90,7 +90,7 @@ Every figure in the table below comes from the clean-clone run of ``.ci/run`` wh
 
 .. include:: characteristics.rst
 
-The rows hold nominal devices except those that name mismatch samples. With mismatch, the ramp at tt over 10 samples (``make mismatch-ramp``, recorded in the Mismatch ramp record) gives DNL between 0.125 and 0.312 LSB and INL between 0.131 and 0.318 LSB, and a transition-level sigma of 3.31 mV, against 3.43 mV of comparator offset sigma in the offset bench. The sndr bench's block simulations in the same CI run drew 15 offsets in each of its 10 samples, with a sigma between 1.72 and 3.99 mV per sample and 2.91 mV over all 150 offsets (mean 0.47 mV). The difference from the offset bench is the sampling of its 30-sample figure, whose standard error is about 13%, and not a bias of the model's offsets. At each seed the first comparator of the sndr bench gets the same mismatch draw as the offset bench's comparator, and over seeds 1 to 20 the two offsets agreed within 0.17 mV. The 300 model offsets of those 20 samples have a sigma of 3.03 mV (``signoff sim signoff/littap.toml sndr --corner tt --samples 20`` beside ``signoff sim signoff/littap.toml offset --corner tt --samples 30``, schematic comparators, recorded in the design notes).
+The rows hold nominal devices except those that name mismatch samples. With mismatch, the ramp at tt over 10 samples (``make mismatch-ramp``, recorded in the Mismatch ramp record, schematic comparators) gives DNL between 0.125 and 0.312 LSB and INL between 0.131 and 0.318 LSB, and a transition-level sigma of 3.31 mV, against 3.43 mV of comparator offset sigma in the offset bench of the same run. In the CI run, on the extracted slices, the sndr bench's block simulations drew 15 offsets in each of its 10 samples, with a sigma between 1.79 and 3.23 mV per sample and 2.60 mV over all 150 offsets (mean 2.35 mV), against 3.03 mV (mean 2.49 mV) for the offset bench's 30 samples. On the schematic comparators the two were paired seed by seed: the first comparator of the sndr bench gets the same mismatch draw as the offset bench's comparator, the two offsets agreed within 0.17 mV over seeds 1 to 20, and the 300 model offsets of those 20 samples had a sigma of 3.03 mV (``signoff sim signoff/littap.toml sndr --corner tt --samples 20`` beside ``signoff sim signoff/littap.toml offset --corner tt --samples 30``, recorded in the design notes). The lower figure of 150 offsets is therefore the sampling of a 30-sample figure, whose standard error is about 13%, and not a bias of the model's offsets. The pairing was not repeated on the extracted slices.
 
 .. figure:: dnl_inl.png
    :width: 70%
@@ -119,11 +119,11 @@ DOUT setup slack, ss_n40C_1v60 Liberty        0.108 ns    ``make flow`` (dout_se
 DOUT hold slack, ss_n40C_1v60 Liberty         2.821 ns    ``make flow`` (dout_hold_slow_ns)
 DOUT setup slack, ff_n40C_1v95 Liberty        0.852 ns    ``make flow`` (dout_setup_fast_ns)
 DOUT hold slack, ff_n40C_1v95 Liberty         2.223 ns    ``make flow`` (dout_hold_fast_ns)
-DOUT settled before the capturing CLK edge    1.116 ns    ``convert`` at ss_cold (dout_setup_ns), transistors
-DOUT held after the capturing CLK edge        2.804 ns    ``convert`` at ss_cold (dout_hold_ns), transistors
+DOUT settled before the capturing CLK edge    1.095 ns    ``convert`` at ss_cold (dout_setup_ns), transistors
+DOUT held after the capturing CLK edge        2.803 ns    ``convert`` at ss_cold (dout_hold_ns), transistors
 ============================================  ==========  =========================================================
 
-At the slow Liberty corner the register has 0.108 ns of setup margin. The transistor figure comes from ``signoff sim signoff/littap.toml convert --corner ss_cold`` (kit-cell encoder and clock driver, schematic comparators, extracted reference core), over every DOUT change from the first decision that the bench counts to the end of its record. The kit's slow Liberty is slower than the transistor models at ss_cold (see the Slow Liberty entry of the design notes), so the flow's slack is the figure to budget from.
+At the slow Liberty corner the register has 0.108 ns of setup margin. The transistor figures come from ``convert`` at ss_cold in the CI run (kit-cell encoder and clock driver, extracted comparator slices and reference core), over every DOUT change from the first decision that the bench counts to the end of its record. The kit's slow Liberty is slower than the transistor models at ss_cold (see the Slow Liberty entry of the design notes), so the flow's slack is the figure to budget from.
 
 Model
 -----

@@ -297,7 +297,7 @@ die                             53.7 by 53.7 um
 The worst setup paths at the slow corner are DOUT[2] to its port (0.11 ns) and THERM[15] to the capture rank (0.17 ns), and the worst hold path is captured[8] to DOUT[3] at the fast corner (0.37 ns). The entries below record how the flow got there, first on the ones-count encoder.
 
 DOUT margin at the user's register
-   The datasheet first promised about half a cycle of setup margin on DOUT, while the flow gave 0.108 ns at the slow corner. The flow now prints the DOUT slacks at each Liberty corner (the dout figures above). The output budget of 0.85 ns already holds the register's setup time and the clock driver's lead, so each slack is the margin left to the user. In the flow's worst path DOUT[2] arrives 1.57 ns after the falling edge at the CLK pin. In transistors, ``signoff sim signoff/littap.toml convert --corner ss_cold`` prints dout_setup_ns = 1.116 and dout_hold_ns = 2.804 at the DOUT flip-flops of ``tb/loads.spice``, so DOUT changes about 0.88 ns after the falling edge there. The slow Liberty takes about 1.8 times as long for this clock-to-output path, as it does 2.3 times for the logic in the last entry of this section.
+   The datasheet first promised about half a cycle of setup margin on DOUT, while the flow gave 0.108 ns at the slow corner. The flow now prints the DOUT slacks at each Liberty corner (the dout figures above). The output budget of 0.85 ns already holds the register's setup time and the clock driver's lead, so each slack is the margin left to the user. In the flow's worst path DOUT[2] arrives 1.57 ns after the falling edge at the CLK pin. In transistors, ``signoff sim signoff/littap.toml convert --corner ss_cold`` printed dout_setup_ns = 1.116 and dout_hold_ns = 2.804 at the DOUT flip-flops of ``tb/loads.spice`` on schematic comparators, so DOUT changes about 0.88 ns after the falling edge there. The CI run on the extracted slices gave 1.095 and 2.803 ns. The slow Liberty takes about 1.8 times as long for this clock-to-output path, as it does 2.3 times for the logic in the last entry of this section.
 
 Ones count through a chain of full adders
    The stock flow maps additions to the kit's full adders, and the ones count became a chain of fa_2 cells of about 1 ns each at the slow corner. Setup slack was -6.01 ns. ``ADDER_MAP_FILE`` is now empty, so abc maps the count as gates. ``SWAP_ARITH_OPERATORS`` then sends the logic through abc9, which maps it faster. The flow stops in synth_odb unless ``OPENROAD_HIERARCHICAL`` is set with it.
@@ -557,6 +557,9 @@ Checks
    bandwidth    1.355 GHz    0.817 GHz
    output cm    1.203 V      1.206 V
    ===========  ===========  ===========
+
+Systematic offset of the drawn slice
+   In the clean-clone CI run, the offset bench's 30 samples on the extracted slice have a mean of 2.49 mV at tt, 1.71 mV at ss_hot and 4.26 mV at ff_hot, and the sndr bench's 150 block-level offsets a mean of 2.35 mV. On the schematic the model offsets had a mean of 0.47 mV. The sigma rows hold (3.03, 2.99 and 3.36 mV), and INL rose from 0.130 to 0.192 LSB at its worst corner. The extraction shows two asymmetries near the preamp outputs. OUTN couples 0.61 fF to LATN, and OUTP 0.42 fF to LATP and 0.25 fF to LATN, so the latch's regeneration kicks the two outputs unequally. VIN couples 0.81 fF to OUTN, and VREF 0.58 fF to OUTP. The output wiring itself is balanced (9.51 and 9.52 fF). Which of them sets the offset was not traced, and the slice was not changed.
 
 Dummies on the preamp outputs
    The pair was first drawn as dummy A B B A dummy and dummy B A A B dummy. With shared diffusion every island of that order ends in a drain, so its end dummies sat on OUTN and OUTP. LVS keeps such a dummy, so the schematic carried it too, and the two 7/0.3 dummies on each output cut the bandwidth of ``preamp`` at ss_hot on the schematic from 1.134 to 0.687 GHz. The islands are now dummy A A B B dummy and dummy B B A A dummy, which keeps the common centroid in pairs of fingers and puts the island ends and the dummies on TAIL. The schematic carries the dummies on TAIL.

@@ -110,7 +110,7 @@ The plan went through three reviews before design work and a second review later
    * - 20
      - The datasheet promised about half a cycle of setup margin on DOUT, where sign-off showed 0.108 ns at the slow Liberty corner.
      - documentation
-     - The datasheet gives the DOUT setup and hold slack at each Liberty corner from the flow, and the setup and hold margins at the bench's output flip-flops from ``convert`` at ss_cold (1.116 ns and 2.804 ns, kit-cell encoder).
+     - The datasheet gives the DOUT setup and hold slack at each Liberty corner from the flow, and the setup and hold margins at the bench's output flip-flops from ``convert`` at ss_cold (1.095 ns and 2.803 ns in the CI run, kit-cell encoder, extracted slices).
      - ``flow`` (``setup_slack_ns``, per-corner DOUT slack in its log); ``convert`` (``dout_setup_ns``, ``dout_hold_ns``); the datasheet's timing table
    * - 21
      - The output common-mode row said that it binds at the lower input, but at ss_hot it binds at 1.5 V (1.2030 V against 1.2228 V at 0.9 V), because the tail current rises with the input.

@@ -18,43 +18,48 @@ Fifteen comparators see the same near-Nyquist input, so their kickback and feedt
 
 ## Results
 
-All figures below come from one clean-clone run of `.ci/run` on this commit's netlists (`signoff run signoff/littap.toml` and `signoff run signoff/refcore.toml`, ngspice with the gear method and KLU). The converter benches simulate the reference core as extracted from its layout (capacitance only) with schematic comparators, bias and clock driver as its load, and `signoff` labels those rows "on the schematic" even so. `gates` also simulates the extracted core, in both configurations. `preamp`, `bias` and `offset` are schematic benches. `ramp` and `sine300` run the encoder as its RTL through d_cosim, and `convert` and `sine` run it as kit-cell transistors. `agreement` and `sndr` rest on the real-number model, whose parameters come from block simulations at the bench's corner on the same netlists. The typical corner is tt, 1.80 V, 27 C, and the worst is taken over the five corners of `signoff/corners.toml` (tt, ss_cold, ss_hot, ff_cold, ff_hot). A single bench at tt is `make bench` (once, for the encoder netlist, its RTL for d_cosim, the drawn layout and the model) followed by `signoff sim signoff/littap.toml BENCH --corner tt`. doc/datasheet.rst gives every row with its least, typical and greatest figure.
+All figures below come from one clean-clone run of `.ci/run` (`signoff run` on `signoff/comparator.toml`, `signoff/littap.toml` and `signoff/refcore.toml`, ngspice with the gear method and KLU). The converter benches simulate the reference core and the 15 comparator slices as extracted from their layouts (capacitance only), with the schematic bias, clock driver and decoupling, and `signoff` labels those rows "on the schematic" even so. `gates` simulates the extracted core with schematic preamps as its load, in both configurations. `offset` and the preamp's gain, bandwidth and output common mode are taken on the extracted slice, and the tail margin on a schematic copy of the preamp beside it. `bias` is a schematic bench that carries the drawn metal4 rail bus as kit resistors. `ramp` and `sine300` run the encoder as its RTL through d_cosim, and `convert` and `sine` run it as kit-cell transistors. `agreement` and `sndr` rest on the real-number model, whose parameters come from block simulations at the bench's corner on the same netlists, the extracted slices among them. The typical corner is tt, 1.80 V, 27 C, and the worst is taken over the five corners of `signoff/corners.toml` (tt, ss_cold, ss_hot, ff_cold, ff_hot). A single bench at tt is `make bench` (once, for the encoder netlist, its RTL for d_cosim, the drawn layouts and the model) followed by `signoff sim signoff/littap.toml BENCH --corner tt`. doc/datasheet.rst gives every row with its least, typical and greatest figure.
+
+`sine` and `bypass` take a 200 ps maximum time step. It reads the ladder-side ripple peak, a kick about 50 ps wide, about 0.02 mV lower than a 40 ps step does (design notes, Ripple read from a 50 ps kick).
 
 | Row | Bench | At tt | Worst of five corners | Limit | Status |
 |---|---|---|---|---|---|
 | Wrong codes, 16 mid-code levels after a power-up step of the references | convert | 0 | 0 | 0 | met |
-| Peak ripple at the ladder side of tap 8, 123.05 MHz full-scale sine | sine, extracted core | 0.81 mV | 1.00 mV (ff_cold) | 5 mV | met |
-| Tap-8 error at the comparator side at each decision instant | sine, extracted core | 3.58 mV | 3.76 mV (ss_cold) | 5 mV | met |
+| Peak ripple at the ladder side of tap 8, 123.05 MHz full-scale sine | sine | 0.77 mV | 0.86 mV (ff_cold) | 5 mV | met |
+| Tap-8 error at the comparator side at each decision instant | sine | 3.91 mV | 3.91 mV (tt) | 5 mV | met |
 | Missing codes, 123.05 MHz full-scale sine | sine | 0 | 0 | 0 | met |
-| SNDR of the 128 transistor-level samples of that sine | sine | 25.53 dB | 25.53 dB (tt) | 23 dB | met |
-| Power at 250 MS/s, ladder and bias current included | sine | 5.62 mW | tt only | 9 mW | met |
+| SNDR of the 128 transistor-level samples of that sine | sine | 25.69 dB | 25.51 dB (ss_cold) | 23 dB | met |
+| Power at 250 MS/s, ladder and bias current included | sine | 6.19 mW | tt only | 9 mW | met |
 | DNL, 16 samples per code | ramp | 0.062 LSB | 0.062 LSB | 0.5 LSB | met |
-| INL against the reference sources, no end-point correction | ramp | 0.130 LSB | 0.130 LSB (tt) | 0.5 LSB | met |
-| SNDR of the model at 124.76 MHz, 1024 samples, 10 mismatch samples | sndr, model | 25.0 to 25.5 dB | tt only | 23 dB | met |
-| Model transition levels against the transistors | agreement, model and extracted core | 0.008 LSB | 0.071 LSB (ff_cold) | 0.1 LSB | met |
-| Comparator offset sigma, 30 mismatch samples | offset | 3.43 mV | 3.83 mV (ff_hot), 3.45 mV (ss_hot) | 6 mV | met |
-| Gate on-resistance at taps 1, 8 and 15 | gates, extracted core | 7.97, 6.15, 4.59 kohm | 3.58 (tap 15, ff_cold) to 12.36 kohm (tap 1, ss_cold) | 2 to 20 kohm | met |
-| Comparator-side impedance of tap 8 at 123.05 MHz | gates, extracted core | 668 ohm | 676 ohm (ss_hot) | 860 ohm | met |
-| Tail current error against five times the IBIAS pin current, input 0.9 to 1.5 V | bias | 3.17% | 3.65% (ss_hot) | 5% | met |
+| INL against the reference sources, no end-point correction | ramp | 0.131 LSB | 0.192 LSB (ff_hot) | 0.5 LSB | met |
+| SNDR of the model at 124.76 MHz, 1024 samples, 10 mismatch samples | sndr, model | 25.03 to 25.36 dB | tt only | 23 dB | met |
+| Model transition levels against the transistors | agreement, model | 0.024 LSB | 0.042 LSB (ff_hot) | 0.1 LSB | met |
+| Comparator offset sigma, 30 mismatch samples | offset | 3.03 mV | 3.36 mV (ff_hot), 2.99 mV (ss_hot) | 6 mV | met |
+| Offset sigma of the slice alone, 30 mismatch samples (comparator.toml) | offset | 3.03 mV | tt only | 6 mV | met |
+| Gate on-resistance at taps 1, 8 and 15 | gates | 7.97, 6.15, 4.59 kohm | 3.58 (tap 15, ff_cold) to 12.36 kohm (tap 1, ss_cold) | 2 to 20 kohm | met |
+| Comparator-side impedance of tap 8 at 123.05 MHz | gates | 668 ohm | 676 ohm (ss_hot) | 860 ohm | met |
+| Tail current error against five times the IBIAS pin current, input 0.9 to 1.5 V, drawn rail bus | bias | 2.97% | 3.59% (ff_cold) | 5% | met |
 | IBIAS pin below VDDA | bias | 0.63 V | 0.37 V (ss_cold) | 0.3 V | met |
-| Preamp gain into the latch | preamp | 6.26 | 4.90 (ff_hot) | 6 | unmet at ss_hot and ff_hot; listed |
-| Preamp -3 dB bandwidth into the latch | preamp | 1.43 GHz | 1.13 GHz (ss_hot) | 0.8 GHz | met |
-| Preamp output common mode, the lower of the 0.9 V and 1.5 V inputs (1.5 V binds, where the tail current is highest) | preamp | 1.45 V | 1.203 V (ss_hot) | 1.2 V | met |
+| Preamp gain into the latch | preamp | 6.29 | 4.93 (ff_hot); 4.65 at the ss_hot_rclow crossing | 6 | unmet at ss_hot and ff_hot; out of reach, listed |
+| Preamp -3 dB bandwidth into the latch | preamp | 1.01 GHz | 0.82 GHz (ss_hot) | 0.8 GHz | met |
+| Preamp output common mode, the lower of the 0.9 V and 1.5 V inputs (1.5 V binds, where the tail current is highest) | preamp | 1.44 V | 1.206 V (ss_hot) | 1.2 V | met |
 | Preamp tail margin (drain-source voltage less the model's vdsat, input at 0.9 V) | preamp | 0.19 V | 0.15 V (ss_cold) | 0.1 V | met |
 | Encoder bench failures (Verilator, with the model ramp) | logic | 0 | no corner | 0 | met |
 | Unknown outputs after reset (Icarus, RTL and kit cells) | logic | 0 | no corner | 0 | met |
 | Setup and hold slack of the routed encoder, 5% derate | flow | 0.108 ns (ss_n40C_1v60), 0.375 ns (ff_n40C_1v95) | Liberty corners | 0 | met |
 | Route and antenna violations of the routed encoder | flow | 0 and 0 | no corner | 0 | met |
-| Ladder-side ripple over that with the gates bypassed (stretch) | bypass, extracted core | 0.183 | 0.223 (ff_cold) | 0.5 | met |
+| Ladder-side ripple over that with the gates bypassed (stretch) | bypass | 0.163 | 0.190 (ff_cold) | 0.5 | met |
 | Missing codes at 300 MS/s (stretch) | sine300 | 0 | 0 | 0 | met |
 
-The gate and impedance rows are held in both configurations with the same figures. The drawn core is 412 by 26 um, passes DRC in the PDK's KLayout deck and Magic's rules, and matches its schematic in LVS. The routed encoder has 69 cells on 858 um2 of cells in a 53.7 by 53.7 um die (`make flow`).
+The gate and impedance rows are held in both configurations with the same figures. The drawn reference core is 412 by 26 um. The comparator slice is 24.84 by 76.4 um (1,898 um2), and its row of 15 is 372.6 by 76.4 um, which sits on the core's top edge with slice k over tap k. Both pass DRC in the PDK's KLayout deck and Magic's rules and match their schematics in LVS. The routed encoder has 69 cells on 858 um2 of cells in a 53.7 by 53.7 um die (`make flow`). The macro's decoupling (about 220 pF of kit MOS capacitors, 28,000 um2 of gate) is in the schematic and not drawn yet.
 
-The four planted faults are caught: the gate-tie fault (the PMOS gates of the transmission gates tied to VDDA in the layout and the schematic, `tests/faults/gate_tie.patch`) by `convert` at tt, the layout fault (one gate's ladder-side via left out, `tests/faults/missing_tap_contact.patch`) by LVS of refcore, the comparator-area fault (the preamp pair at the generator's minimum size, `tests/faults/comparator_area.patch`) by `sndr`, and the encoder fault (the top bit's majority vote dropped, `tests/faults/encoder_vote.patch`) by the logic bench.
+The drawn slice has a systematic offset that the schematic lacks: the offset bench's 30 samples have a mean of 2.49 mV at tt, 1.71 mV at ss_hot and 4.26 mV at ff_hot. Its cause is not traced, and the design notes give what the extraction shows.
 
-Outside CI, doc/crossings.rst gives every block bench and `convert` at the four crossing corners, and doc/mismatch_ramp.rst the ramp at tt over 10 mismatch samples (sigma of the 150 transition levels 3.31 mV, DNL up to 0.31 LSB and INL up to 0.32 LSB). doc/package.rst gives the sine with every supply and ground pin through 1 nH and 0.5 ohm at the five corners (tap-8 error up to 3.82 mV at ss_cold and ladder-side ripple up to 4.44 mV at ff_cold, against 5 mV each).
+The four planted faults are caught: the gate-tie fault (the PMOS gates of the transmission gates tied to VDDA in the layout and the schematic, `tests/faults/gate_tie.patch`) by `convert` at tt, the layout fault (one gate's ladder-side via left out, `tests/faults/missing_tap_contact.patch`) by LVS of refcore, the comparator-area fault (the preamp pair at the generator's minimum size, drawn in the slice and written in the schematic, `tests/faults/comparator_area.patch`) by `sndr`, and the encoder fault (the top bit's majority vote dropped, `tests/faults/encoder_vote.patch`) by the logic bench.
 
-The preamp gain row is still unmet and stands in `signoff/pending`.
+Outside CI, doc/package.rst gives the sine with every supply and ground pin through 1 nH and 0.5 ohm at the five corners, doc/crossings.rst every block bench and `convert` at the four crossing corners, and doc/mismatch_ramp.rst the ramp at tt over 10 mismatch samples. The package record and the crossings and mismatch records were made on schematic comparators, before the slice was drawn.
+
+The preamp gain row is still unmet and stands in `signoff/pending` with its three attempts as out-of-reach records. The list also holds the rail resistance extraction that `signoff` cannot make and the CI time, which is over its aim.
 
 ## Ports
 
@@ -96,9 +101,9 @@ The preamp gain row is still unmet and stands in `signoff/pending`.
 
 ## Running
 
-The project needs ngspice, Yosys, OpenROAD with the stock flow scripts under `$FLOW_HOME`, Icarus Verilog, Verilator, Magic, Tcl, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. KLayout is needed only for the picture of the core and gnuplot only for the datasheet's plots. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`. At present `signoff/littap.toml` ends `SIGNOFF OPEN` and `signoff/refcore.toml` ends `SIGNOFF PASS`, which is the last line of `.ci/run`'s sign-off before it prints the list.
+The project needs ngspice, Yosys, OpenROAD with the stock flow scripts under `$FLOW_HOME`, Icarus Verilog, Verilator, Magic, Tcl, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. KLayout is needed only for the picture of the core and gnuplot only for the datasheet's plots. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`. At present `signoff/littap.toml` ends `SIGNOFF OPEN`, and `signoff/comparator.toml` and `signoff/refcore.toml` end `SIGNOFF PASS`. refcore's is the last line of `.ci/run`'s sign-off before it prints the list.
 
-The whole sign-off, from a clean tree (both configurations):
+The whole sign-off, from a clean tree (every configuration):
 
     make signoff
 
@@ -112,8 +117,8 @@ The tests of the measurement scripts:
 |---|---|
 | `make bench` | builds what every bench needs: the encoder netlist, its RTL for d_cosim, the layout and the model |
 | `make sine` | the converter on the near-Nyquist sine at tt alone |
-| `make layout` | draws build/layout/refcore.mag and .gds |
-| `make picture` | renders doc/refcore.png from the layout |
+| `make layout` | draws build/layout/refcore.mag, comparator.mag and comparator_row.mag with their GDS copies |
+| `make picture` | renders doc/refcore.png and doc/comparator.png from the layouts |
 | `make crossings` | block benches and `convert` at the four crossing corners (outside CI); doc/crossings.rst records the result |
 | `make mismatch-ramp` | the ramp at tt over 10 mismatch samples beside the offset bench, and regenerates doc/mismatch_ramp.rst (outside CI) |
 | `make package` | the sine with every supply and ground pin through a bond wire at the five corners, and regenerates doc/package.rst (outside CI) |
