@@ -558,6 +558,9 @@ Checks
    output cm    1.203 V      1.206 V
    ===========  ===========  ===========
 
+Resistance extraction of the rails
+   One extraction of the row with resistance was meant to record the buses' end-to-end resistance. ``signoff extract`` on a configuration that gives comparator_row parasitics "rc" stopped with "Magic changed the circuit: 291 nets in the layout, 292 in the schematic", with the bodies of the VSS-side devices on VSSA. The resistance extraction loses the separation that 81/53 gives the capacitance extraction, which ``signoff help drawn`` names among its traps. The record therefore rests on the drawn widths and the kit's sheet resistance (the Supply buses table), and the bias bench carries each bus segment as a kit metal4 resistor of the drawn width. The item stays in ``signoff/pending``.
+
 Systematic offset of the drawn slice
    In the clean-clone CI run, the offset bench's 30 samples on the extracted slice have a mean of 2.49 mV at tt, 1.71 mV at ss_hot and 4.26 mV at ff_hot, and the sndr bench's 150 block-level offsets a mean of 2.35 mV. On the schematic the model offsets had a mean of 0.47 mV. The sigma rows hold (3.03, 2.99 and 3.36 mV), and INL rose from 0.130 to 0.192 LSB at its worst corner. The extraction shows two asymmetries near the preamp outputs. OUTN couples 0.61 fF to LATN, and OUTP 0.42 fF to LATP and 0.25 fF to LATN, so the latch's regeneration kicks the two outputs unequally. VIN couples 0.81 fF to OUTN, and VREF 0.58 fF to OUTP. The output wiring itself is balanced (9.51 and 9.52 fF). Which of them sets the offset was not traced, and the slice was not changed.
 
