@@ -125,7 +125,7 @@ The plan went through three reviews before design work and a second review later
    * - 23
      - CI took 31.2 minutes for 199 CPU-minutes on another machine, over its 30-minute aim, before the comparators were drawn.
      - serious (for the aim)
-     - CI_FIX
+     - ``sine`` and ``bypass`` take a 200 ps maximum step, which reads the ripple peak about 0.02 mV low. The model's offset and delay decks use sparse 1.3, which kept the comparator-area fault from stalling. With the slices drawn, a clean-clone run took 27.1 minutes and 165 CPU-minutes on 8 cores, within the 30 minutes but slightly over the aim of about 160 CPU-minutes, so the CI time is listed in ``signoff/pending``.
      - The README's run-time table; the wall time of ``.ci/run`` on a clean clone
    * - 24
      - A first bench on a fresh clone stopped with "there is no file build/layout/refcore.mag", because the default make target built only the encoder.
@@ -145,5 +145,5 @@ The plan went through three reviews before design work and a second review later
    * - 27
      - Extracted slices add 20 to 35% to each converter time point, for 250 to 335 CPU-minutes in all with a wake-up record on the converter.
      - serious (for the aim)
-     - CI_FIX2
+     - As for row 23. The extracted slices cost about 22% more a time point in ``convert``. The wake-up record is left to a block bench of the power-down mode, which is not built yet.
      - The README's run-time table; the wall time of ``.ci/run`` on a clean clone

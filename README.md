@@ -130,24 +130,25 @@ The tests of the measurement scripts:
 
 ## Run time
 
-Wall time of each run in the clean-clone CI run above, with one thread a run and up to eight runs at once on eight cores. Each run is single-threaded (the flow allows OpenROAD two), so its CPU time is about its wall time.
+Wall time of each run in the clean-clone CI run above, with one thread a run and up to eight runs at once on eight cores. Each run is single-threaded (the flow allows OpenROAD two), so its CPU time is about its wall time. Every converter bench simulates 15 extracted slices, which cost about 22% more a time point than the schematic comparators did in `convert` at tt (205 s against 168 s in scratch runs).
 
 | Bench | Simulated time, maximum step | tt | Slowest corner | All runs |
 |---|---|---|---|---|
-| sine | 572 ns, 40 ps | 9.6 min | 11.6 min (ff_cold) | 50 min |
-| ramp (encoder RTL) | 1,152 ns, 2 ns | 5.3 min | 5.3 min (tt) | 22 min |
-| convert | 292 ns, 2 ns | 3.5 min | 4.2 min (ff_cold) | 18 min |
-| sine300 (encoder RTL) | 480 ns, 2 ns | 2.2 min | 2.3 min (ss_cold) | 10 min |
-| bypass (two analog cores) | 188 ns, 40 ps | 2.2 min | 2.2 min (tt) | 11 min |
-| agreement (block simulations and 15 parallel searches) | 21.5 ns a search step, 200 ps | 62 s | 77 s (ff_cold) | 5.7 min |
-| sndr (block simulations and the model's sine) | | under 65 s a sample | | 10 samples, 8.9 min |
-| offset | 11 steps of 5.6 ns, each sample | under 3 s a sample | | 90 samples, 2.9 min |
-| flow (OpenROAD, sky130hd) | | 63 s | | 1.1 min |
-| logic (Verilator and Icarus) | | 18 s | | 0.3 min |
+| sine | 572 ns, 200 ps | 7.3 min | 12.9 min (ff_cold) | 40.6 min |
+| ramp (encoder RTL) | 1,152 ns, 2 ns | 4.7 min | 6.6 min (ff_cold) | 27.3 min |
+| convert | 292 ns, 2 ns | 3.3 min | 5.2 min (ff_cold) | 17.8 min |
+| sine300 (encoder RTL) | 480 ns, 2 ns | 3.7 min | 3.8 min (ss_cold) | 17.6 min |
+| sndr (block simulations and the model's sine) | | under 1.7 min a sample | | 10 samples, 15.2 min |
+| bypass (two analog cores) | 188 ns, 200 ps | 2.7 min | 2.9 min (ff_cold) | 12.9 min |
+| agreement (block simulations and 15 parallel searches) | 21.5 ns a search step, 200 ps | 2.4 min | 2.6 min (ss_hot) | 12.3 min |
+| offset | 11 steps of 5.6 ns, each sample | under 4 s a sample | | 90 samples, 3.8 min |
+| flow (OpenROAD, sky130hd) | | 58 s | | 1.0 min |
+| logic (Verilator and Icarus) | | 19 s | | 0.3 min |
 | gates, preamp, bias | DC and AC | about 1 s | | 15 runs, 10 s |
-| gate-tie fault (convert at tt) | | 3.0 min | | |
-| comparator-area fault (sndr, 10 samples) | | | | 8.3 min of runs, 4.2 min wall |
-| encoder fault (logic) | | 19 s | | |
+| comparator-area fault (sndr, 10 samples) | | | | 12.1 min of runs, two at a time |
+| gate-tie fault (convert at tt) | | 2.8 min | | |
+| encoder fault (logic) | | 17 s | | |
+| comparator configuration (DRC, LVS and extraction of the slice and the row, offset over 30 samples) | | | | about 1.5 min, 1.4 min of it offset |
 | refcore configuration (DRC, LVS, extraction, gates) | | | | about 25 s |
 
-The whole `.ci/run` took 22.2 minutes of wall time, of which the littap rows took 17.2 minutes and its faults 4.2 minutes, and the runs listed above add up to about 145 CPU-minutes. The encoder is 57 kit cells, which ramp and sine300 replace by its RTL.
+The whole `.ci/run` took 27.1 minutes of wall time and 165 CPU-minutes, of which the littap faults took 6.4 minutes and its rows about 18 minutes. This is within the 30-minute aim with under 3 minutes of margin, and slightly over the aim of about 160 CPU-minutes, so the CI time stays in `signoff/pending`. An earlier clean-clone run of the same netlists, made while other simulations shared the machine, took 36.2 minutes and 210 CPU-minutes. The encoder is 57 kit cells, which ramp and sine300 replace by its RTL.
