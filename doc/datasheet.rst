@@ -27,6 +27,11 @@ Each ladder tap reaches its comparator through an always-on transmission gate. T
 
    The drawn reference core: ladder segments with end dummies, transmission gates and tap capacitors at the comparator pitch (412 by 26 um, ``make picture``).
 
+.. figure:: comparator.png
+   :width: 30%
+
+   One comparator slice at the tap pitch (24.84 by 76.4 um, ``make picture``): the preamplifier on VSSA at the bottom, the StrongARM and SR latch above it, and the metal4 supply buses that join when the 15 slices abut over the core.
+
 Ports
 -----
 
