@@ -86,7 +86,7 @@ VSSA and VSS                                     joined at the package ground
 VIN and the references                           referred to that package ground
 =============================================== ================================================
 
-The reference buffers and the input source must not be referred to the VSSA pin through a sense route of their own, because that route carries their return current. With 1 nH and 0.5 ohm in it, the ladder-side ripple reached 6.72 mV at ff_cold. Pin routes of 2 nH gave 5.76 mV of tap error and 6.37 mV of ripple at ff_cold. The macro's decoupling is in its schematic, and these figures come from the schematic with the extracted reference core.
+The reference buffers and the input source must not be referred to the VSSA pin through a sense route of their own, because that route carries their return current. With 1 nH and 0.5 ohm in it, the ladder-side ripple reached 6.72 mV at ff_cold. Pin routes of 2 nH gave 5.76 mV of tap error and 6.37 mV of ripple at ff_cold. The macro's decoupling is in its schematic, and these figures come from schematic comparators with the extracted reference core. A rerun on the extracted comparator slices met both rows at tt, ff_cold and ff_hot and did not converge at ss_cold and ss_hot (design notes, Package bench on the extracted slices).
 
 Electrical characteristics
 --------------------------

@@ -653,6 +653,9 @@ References and input on VSSA
 Bond wires of 2 nH
    With 2 nH on every pin (``signoff sim sweeps/package.toml package --corner ff_cold --at pin_l=2e-9``), ff_cold gave 5.76 mV of tap error and 6.37 mV of ripple, so the datasheet gives 1 nH.
 
+Package bench on the extracted slices
+   ``make package`` was run once more after the slices were drawn. At tt, ff_cold and ff_hot ``package`` gave 3.86, 3.23 and 3.18 mV of tap error, 2.07, 1.97 and 2.13 mV of ladder-side ripple and no missing code. At ss_cold and ss_hot ngspice stopped with "Timestep too small" at 454 ns and 262 ns, with the trouble at the reset source's branch (vrst#branch), so ``make package`` failed and the Package record was not regenerated. ``package_kelvin`` ran at every corner, with 4.96 mV of tap error and 3.89 mV of ripple at ff_hot at worst. The cause of the two failures was not traced. ``scripts/package_record.tcl`` now takes the netlists it names from the run's cell file, and it stops on a run with a corner missing. The Package record is still the run on schematic comparators.
+
 Stretch benches
 ---------------
 
