@@ -57,9 +57,9 @@ The drawn slice has a systematic offset that the schematic lacks: the offset ben
 
 The four planted faults are caught: the gate-tie fault (the PMOS gates of the transmission gates tied to VDDA in the layout and the schematic, `tests/faults/gate_tie.patch`) by `convert` at tt, the layout fault (one gate's ladder-side via left out, `tests/faults/missing_tap_contact.patch`) by LVS of refcore, the comparator-area fault (the preamp pair at the generator's minimum size, drawn in the slice and written in the schematic, `tests/faults/comparator_area.patch`) by `sndr`, and the encoder fault (the top bit's majority vote dropped, `tests/faults/encoder_vote.patch`) by the logic bench.
 
-Outside CI, doc/package.rst gives the sine with every supply and ground pin through 1 nH and 0.5 ohm at the five corners, doc/crossings.rst every block bench and `convert` at the four crossing corners, and doc/mismatch_ramp.rst the ramp at tt over 10 mismatch samples. The package record and the crossings and mismatch records were made on schematic comparators, before the slice was drawn.
+Outside CI, doc/package.rst gives the sine with every supply and ground pin through 1 nH and 0.5 ohm at the five corners, doc/crossings.rst every block bench and `convert` at the four crossing corners, and doc/mismatch_ramp.rst the ramp at tt over 10 mismatch samples. The package record and the crossings and mismatch records were made on schematic comparators, before the slice was drawn. A rerun of `make package` on the extracted slices met both tap rows at tt, ff_cold and ff_hot and stopped with a time-step failure at ss_cold and ss_hot, which is listed in `signoff/pending`.
 
-The preamp gain row is still unmet and stands in `signoff/pending` with its three attempts as out-of-reach records. The list also holds the rail resistance extraction that `signoff` cannot make and the CI time, which is over its aim.
+The preamp gain row is still unmet and stands in `signoff/pending` with its three attempts as out-of-reach records. The list also holds the rail resistance extraction that `signoff` cannot make, the CI time, which is slightly over its aim, and the package bench's slow corners.
 
 ## Ports
 
