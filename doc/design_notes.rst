@@ -365,7 +365,7 @@ Converter benches over the CI time
    With the slices drawn, every converter bench simulates 15 extracted comparators (59 devices and about 150 capacitors each) in place of the schematic ones. ``sine`` and ``bypass`` now allow a 200 ps maximum step to pay for them. ``sine`` at tt then took 8.0 minutes on the extracted slices against 9.6 minutes before at 40 ps, with 0.770 mV of ripple, 3.888 mV of tap error and 25.69 dB (``signoff sim signoff/littap.toml sine --corner tt``, on a machine shared with other runs). As the next entry shows, the longer step reads the ripple peak about 0.02 mV low, against the 5 mV limit.
 
 CI time with the drawn slices
-   The clean-clone CI run on the extracted slices took 165 CPU-minutes and 27.1 minutes of wall time on 8 cores, against 145 CPU-minutes and 22.2 minutes before the slices were drawn. ``convert`` at tt took 205 s with the extracted slices against 168 s with the schematic comparators, and 203 s with the extracted slices but without the macro's decoupling, so the cost is the slices' devices and capacitors (59 devices a slice where the schematic has 42, because each finger of the tail and the input pair is a device of its own) and not the decoupling (scratch runs of ``signoff sim signoff/littap.toml convert --corner tt`` in copies of the project). The comparator-area fault's 10 ``sndr`` samples run two at a time after the rows, which takes 6.4 minutes of the wall time. A 200 ps maximum step in the delay search of the model (``model_delays.spice``, against 50 ps) saved 28% of that deck's time, but moved the delays of one sample by up to 7 ps, so it was not taken. A first clean-clone run, made while other simulations shared the machine, took 210 CPU-minutes and 36.2 minutes with the same netlists and figures. The CI time stays in ``signoff/pending``.
+   The clean-clone CI run on the extracted slices took 165 CPU-minutes and 27.1 minutes of wall time on 8 cores, against 145 CPU-minutes and 22.2 minutes before the slices were drawn. ``convert`` at tt took 205 s with the extracted slices against 168 s with the schematic comparators, and 203 s with the extracted slices but without the macro's decoupling, so the cost is the slices' devices and capacitors (59 devices a slice where the schematic has 42, because each finger of the tail and the input pair is a device of its own) and not the decoupling (scratch runs of ``signoff sim signoff/littap.toml convert --corner tt`` in copies of the project). The comparator-area fault's 10 ``sndr`` samples run two at a time after the rows, which takes 6.4 minutes of the wall time. A 200 ps maximum step in the delay search of the model (``model_delays.spice``, against 50 ps) saved 28% of that deck's time, but moved the delays of one sample by up to 7 ps, so it was not taken. A later clean-clone run of the final commit, with nothing else running, gave the same figures in 193 CPU-minutes and 31.7 minutes, and a first one, made while other simulations shared the machine, took 210 CPU-minutes and 36.2 minutes. The CI time stays in ``signoff/pending``.
 
 Ripple read from a 50 ps kick
    The ladder-side ripple of ``sine`` peaks about 0.45 ns after each falling clock edge, in a kick about 50 ps wide, and the script reads the peak from the points that ngspice writes. Any change of the step pattern therefore moves the figure. Over 52 to 100 ns at tt (scratch runs of ``sine`` cut to 100 ns) the peak read 0.510 mV with the 40 ps cap, 0.503 mV with 50 ps, 0.487 mV with 100 and 200 ps, and 0.527 mV with 10 ps. The tap error at the decisions in the same window read 1.509, 1.533, 1.518, 1.520 and 1.540 mV. The 40 ps cap itself thus reads the ripple about 0.02 mV low and the tap error about 0.03 mV low. A 50 ps cap saved nothing (83 s against 81 s for the 100 ns), and from 100 ps up the whole ``sine`` read the ripple 0.020 to 0.022 mV lower, so ``sine`` kept the 40 ps cap until the comparators were drawn. ``option trtol=1`` with a 200 ps cap read 0.529 mV and 1.535 mV, but took 136 s.

@@ -125,7 +125,7 @@ The plan went through three reviews before design work and a second review later
    * - 23
      - CI took 31.2 minutes for 199 CPU-minutes on another machine, over its 30-minute aim, before the comparators were drawn.
      - serious (for the aim)
-     - ``sine`` and ``bypass`` take a 200 ps maximum step, which reads the ripple peak about 0.02 mV low. The model's offset and delay decks use sparse 1.3, which kept the comparator-area fault from stalling. With the slices drawn, a clean-clone run took 27.1 minutes and 165 CPU-minutes on 8 cores, within the 30 minutes but slightly over the aim of about 160 CPU-minutes, so the CI time is listed in ``signoff/pending``.
+     - ``sine`` and ``bypass`` take a 200 ps maximum step, which reads the ripple peak about 0.02 mV low. The model's offset and delay decks use sparse 1.3, which kept the comparator-area fault from stalling. With the slices drawn, two clean-clone runs on 8 cores took 27.1 and 31.7 minutes (165 and 193 CPU-minutes), over the aim, so the CI time is listed in ``signoff/pending``.
      - The README's run-time table; the wall time of ``.ci/run`` on a clean clone
    * - 24
      - A first bench on a fresh clone stopped with "there is no file build/layout/refcore.mag", because the default make target built only the encoder.

@@ -59,7 +59,7 @@ The four planted faults are caught: the gate-tie fault (the PMOS gates of the tr
 
 Outside CI, doc/package.rst gives the sine with every supply and ground pin through 1 nH and 0.5 ohm at the five corners, doc/crossings.rst every block bench and `convert` at the four crossing corners, and doc/mismatch_ramp.rst the ramp at tt over 10 mismatch samples. The package record and the crossings and mismatch records were made on schematic comparators, before the slice was drawn. A rerun of `make package` on the extracted slices met both tap rows at tt, ff_cold and ff_hot and stopped with a time-step failure at ss_cold and ss_hot, which is listed in `signoff/pending`.
 
-The preamp gain row is still unmet and stands in `signoff/pending` with its three attempts as out-of-reach records. The list also holds the rail resistance extraction that `signoff` cannot make, the CI time, which is slightly over its aim, and the package bench's slow corners.
+The preamp gain row is still unmet and stands in `signoff/pending` with its three attempts as out-of-reach records. The list also holds the rail resistance extraction that `signoff` cannot make, the CI time, which is over its aim, and the package bench's slow corners.
 
 ## Ports
 
@@ -151,4 +151,4 @@ Wall time of each run in the clean-clone CI run above, with one thread a run and
 | comparator configuration (DRC, LVS and extraction of the slice and the row, offset over 30 samples) | | | | about 1.5 min, 1.4 min of it offset |
 | refcore configuration (DRC, LVS, extraction, gates) | | | | about 25 s |
 
-The whole `.ci/run` took 27.1 minutes of wall time and 165 CPU-minutes, of which the littap faults took 6.4 minutes and its rows about 18 minutes. This is within the 30-minute aim with under 3 minutes of margin, and slightly over the aim of about 160 CPU-minutes, so the CI time stays in `signoff/pending`. An earlier clean-clone run of the same netlists, made while other simulations shared the machine, took 36.2 minutes and 210 CPU-minutes. The encoder is 57 kit cells, which ramp and sine300 replace by its RTL.
+The whole `.ci/run` took 27.1 minutes of wall time and 165 CPU-minutes, of which the littap faults took 6.4 minutes and its rows about 18 minutes. A second clean-clone run of the same netlists on the final commit, with nothing else running, gave the same figures in 31.7 minutes and 193 CPU-minutes, and an earlier one, made while other simulations shared the machine, took 36.2 minutes and 210 CPU-minutes. The run time thus varies by about a sixth on this machine, and the CI time misses its aim of 30 minutes with margin and about 160 CPU-minutes, so it stays in `signoff/pending`. The encoder is 57 kit cells, which ramp and sine300 replace by its RTL.
