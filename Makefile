@@ -7,7 +7,7 @@ LAYOUT_DIR := build/layout
 MODEL_DIR := build/model
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: bench encoder cosim layout model picture datasheet lock clean test sine logic signoff crossings mismatch-ramp package flow
+.PHONY: bench encoder cosim layout model picture datasheet lock clean test sine logic signoff crossings mismatch-ramp package convert-cells flow
 .DELETE_ON_ERROR:
 
 encoder: $(ENCODER_DIR)/encoder.spice
@@ -129,6 +129,13 @@ package: encoder cosim layout
 	signoff sim sweeps/package.toml package package_kelvin --corner $(PACKAGE_CORNERS) -j $(PACKAGE_JOBS) \
 		--out build/package > build/package.log 2>&1; status=$$?; cat build/package.log; exit $$status
 	tclsh scripts/package_record.tcl build/package doc/package.rst
+
+# outside CI: convert with the kit-cell encoder at the five corners, for its codes and DOUT's
+# setup and hold at the bench's load flip-flops
+convert-cells: encoder cosim layout
+	mkdir -p build
+	signoff sim sweeps/convert_cells.toml convert_cells --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3 \
+		--out build/convert_cells > build/convert_cells.log 2>&1; status=$$?; cat build/convert_cells.log; exit $$status
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -18,7 +18,7 @@ if {$step eq ""} {
     error "the reference never steps up"
 }
 set instants {}
-foreach instant [measure::instants $table v(xdut.xcore.clkc)] {
+foreach instant [measure::instants $table clkc] {
     if {$instant >= $step + $settling} {
         lappend instants $instant
     }
@@ -38,7 +38,12 @@ foreach instant $instants code $codes {
 }
 measure::report code_errors $errors
 
-# DOUT at the load flip-flops, from the same decisions on
+# DOUT at the load flip-flops, from the same decisions on, where the encoder is kit cells
+switch -- $argv {
+    "" {exit}
+    margins {}
+    default {error "unknown argument '$argv'"}
+}
 set level [expr {0.5 * [lindex [measure::column $table v(vsup)] 0]}]
 set dout {}
 foreach bit $bits {

@@ -1,28 +1,32 @@
-littap convert: 16 mid-code levels, two samples each, references stepped up at power-up
+littap convert: 16 mid-code levels, two samples each, references stepped up at power-up, encoder as RTL
 
-.include ../cells/littap.spice
+.include ../cells/core.spice
 .include harness.spice
+.include encoder_pins.spice
+.include encoder_cosim.spice
 .param clock_start=4n
 
-xdut VIN VREFP VREFN IBIAS CLK RST_N DOUT3 DOUT2 DOUT1 DOUT0 VDDA VDDD VSSA VSS littap
+xdut VIN VREFP VREFN IBIAS CLK RST_N CLKD RSTD THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8
++ THERM9 THERM10 THERM11 THERM12 THERM13 THERM14 THERM15 VDDA VDDD VSSA VSS core
 
-* the taps start discharged, so every gate must charge its tap within 150 ns
-vrefp vrefp_source 0 pwl(0 0 3.5n 0 4.5n 1.5)
-vrefn vrefn_source 0 pwl(0 0 3.5n 0 4.5n 0.9)
+* encoder pins and RTL
+* The kit-cell encoder runs in convert_cells, outside sign-off, and in the power bench.
+xpins CLKD RSTD THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9 THERM10 THERM11 THERM12
++ THERM13 THERM14 THERM15 VSS encoder_pins
+xencoder CLKD RSTD THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9 THERM10 THERM11
++ THERM12 THERM13 THERM14 THERM15 DOUT3 DOUT2 DOUT1 DOUT0 encoder_cosim
 
-* codes 0 15 1 14 ... 7 8, changed on the falling edges
-vin vin_source 0 pwl(0 1.2 153.9n 1.2 154n 0.91875 161.9n 0.91875 162n 1.48125 169.9n 1.48125
-+ 170n 0.95625 177.9n 0.95625 178n 1.44375 185.9n 1.44375 186n 0.99375 193.9n 0.99375 194n 1.40625
-+ 201.9n 1.40625 202n 1.03125 209.9n 1.03125 210n 1.36875 217.9n 1.36875 218n 1.06875 225.9n 1.06875
-+ 226n 1.33125 233.9n 1.33125 234n 1.10625 241.9n 1.10625 242n 1.29375 249.9n 1.29375 250n 1.14375
-+ 257.9n 1.14375 258n 1.25625 265.9n 1.25625 266n 1.18125 273.9n 1.18125 274n 1.21875 281.9n 1.21875)
+.include convert_feeds.spice
 
 .control
 set num_threads=1
-save v(vsup) v(clk) v(xdut.xcore.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(vin_source) v(vrefp_source) v(vrefn_source)
+* xtrtol keeps trtol at 7 beside the XSPICE encoder, as in ramp
+set xtrtol=7
+save v(vsup) v(clk) v(xdut.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(vin_source) v(vrefp_source) v(vrefn_source)
 tran 40p 292n 0 2n
+let clkc = v(xdut.clkc)
 set wr_singlescale
 set wr_vecnames
-wrdata convert.txt v(vsup) v(clk) v(xdut.xcore.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(vin_source) v(vrefp_source) v(vrefn_source)
+wrdata convert.txt v(vsup) v(clk) clkc v(dout3) v(dout2) v(dout1) v(dout0) v(vin_source) v(vrefp_source) v(vrefn_source)
 .endc
 .end
