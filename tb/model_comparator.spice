@@ -21,7 +21,7 @@ xbias IBIAS VBN VDDA VSSA bias
 rin VIN_SOURCE VIN 50
 rref VREF_SOURCE VREF 2
 
-* clock through a kit buffer, rising at 1 ns and 5 ns
+* clock through a kit buffer, rising at 1 ns and falling at 2.9 ns
 vclk clk_source 0 pulse(0 {vdd} 0.9n 100p 100p 1.9n 4n)
 xclk clk_source 0 0 vsup vsup CLK sky130_fd_sc_hd__clkbuf_4
 

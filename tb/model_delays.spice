@@ -1,4 +1,4 @@
-littap model delays: 15 comparators alone, each aperture searched to 1 ps against its clock pin
+littap model delays: 15 comparators alone, each aperture searched to 4 ps against its clock pin
 
 * Sparse 1.3 in place of KLU. On 15 extracted slices with a small input pair, KLU took about
 * 30 Newton iterations a time point where sparse takes two.
@@ -7,7 +7,7 @@ littap model delays: 15 comparators alone, each aperture searched to 1 ps agains
 vsup vsup 0 {vdd}
 
 * references at the taps; each input steps by 1 LSB about its own threshold with a 20 ps edge,
-* and starts late enough to miss the second clock edge until the search moves it
+* and starts after the end of the run until the search moves it
 vref1 vref1 0 dc {tap1}
 vbase1 base1 0 dc {threshold1}
 vin1 vin1 base1 pulse(-18.75m 18.75m 10n 20p 20p 10n 20n)
@@ -88,47 +88,47 @@ set num_threads=1
 save v(vsup) v(clk1) v(clk2) v(clk3) v(clk4) v(clk5) v(clk6) v(clk7) v(clk8) v(clk9) v(clk10) v(clk11) v(clk12) v(clk13) v(clk14) v(clk15) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 shell rm -f model_delays.txt
 
-* clock pin crossings of the deciding edge, and search windows in seconds about them, held in
-* the const plot so every run sees them
+* Every run decides on the first rising clock edge and ends before the clock falls. The operating
+* point holds the latch in reset with the input settled, as a reset phase would.
+
+* search windows in seconds about the clock source's midpoint at 0.95 ns, held in the const plot so
+* every run sees them
 setplot const
-let half = 0
 let k = 1
 while k <= 15
-  let edge$&k = 0
   let low$&k = -500p
   let high$&k = 500p
+  let edge$&k = 0
   let k = k + 1
 end
-tran 20p 6n 0 50p
-let half = v(vsup)[0] / 2
-let k = 1
-while k <= 15
-  meas tran crossing when v(clk$&k)=$&half rise=2
-  let edge$&k = crossing
-  let k = k + 1
-end
-destroy all
-setplot const
 
-* a step whose midpoint comes after the aperture is missed
+* A step whose midpoint comes after the aperture is missed. Every step is written against the
+* crossing of its own clock pin in the first run, so no run is spent finding the edges. The
+* crossing moves by a few tenths of a picosecond with the input's kick, so it is taken once.
 let count = 0
-while count < 10
+while count < 8
   let k = 1
   while k <= 15
-    let start = edge$&k + (low$&k + high$&k) / 2 - 10p
+    let start = 0.95n + (low$&k + high$&k) / 2 - 10p
     alter vin$&k pulse = [ -18.75m 18.75m $&start 20p 20p 10n 20n ]
     let k = k + 1
   end
-  tran 20p 6n 0 50p
+  tran 20p 2.8n 0 50p
+  let half = v(vsup)[0] / 2
   let last = length(v(vsup)) - 1
   let k = 1
   while k <= 15
+    if count = 0
+      meas tran crossing when v(clk$&k)=$&half rise=1
+      let edge$&k = crossing
+    end
     let trial = (low$&k + high$&k) / 2
+    let pin = trial + 0.95n - edge$&k
     let missed = 1
     if v(q$&k)[last] > v(vsup)[last] / 2
       let missed = 0
     end
-    echo "step $&k $&trial $&missed" >> model_delays.txt
+    echo "step $&k $&pin $&missed" >> model_delays.txt
     if missed > 0
       let high$&k = trial
     else

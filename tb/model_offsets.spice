@@ -104,7 +104,8 @@ while count < 12
     alter vin$&k dc = $&trial
     let k = k + 1
   end
-  tran 20p 6n 0 200p
+  * the first rising clock edge decides, and the run ends before the clock falls
+  tran 20p 2.8n 0 200p
   let last = length(v(vsup)) - 1
   let k = 1
   while k <= 15
