@@ -291,9 +291,9 @@ test threshold-unbracketed {all decisions alike fail} -body {
 
 # bench scripts on synthetic records
 
-proc run_script {name folder} {
+proc run_script {name folder args} {
     set ::env(SIGNOFF_DIR) $folder
-    set status [catch {exec tclsh [file join $::scripts $name.tcl] 2>@1} output]
+    set status [catch {exec tclsh [file join $::scripts $name.tcl] {*}$args 2>@1} output]
     list $status $output
 }
 
@@ -356,20 +356,56 @@ proc sine_extra {t} {
     if {abs($t - 100e-9) < 1e-10} {set tap 1.192}
     if {abs($t - 200e-9) < 1e-10} {set tap 1.1875}
     if {abs($t - 302e-9) < 1e-10} {set tap 1.2}
-    list $ladder $tap -1e-3 -0.5e-3 -1e-3
+    list $ladder $tap
 }
 
-test sine-script {ripple, tap error, missing code, power and SNDR of a known record} -body {
+test sine-script {ripple, tap error, missing code and SNDR of a known record} -body {
     set folder [makeDirectory sine]
     write_record [file join $folder sine.txt] \
-        {time v(vsup) v(xdut.xcore.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(xdut.xcore.l8) v(xdut.xcore.t8) i(vdda) i(vddd) i(vrefp)} \
+        {time v(vsup) v(xdut.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(xdut.l8) v(xdut.t8)} \
         [converter_rows 136 sine_code sine_extra]
     run_script sine $folder
 } -match glob -result {0 {ladder_ripple_mv = 4
 tap_error_mv = 2.5
 missing_codes = 1
-power_mw = 4.5
 sndr_db = 24.214}}
+
+# supply currents: 2.5 mA from 1.8 V over the 32 measured decisions (52 ns to 180 ns), four
+# times as much while settling and ten times as much after the window
+proc power_extra {t} {
+    set scale 1.0
+    if {$t < 51.9e-9} {set scale 4.0}
+    if {$t > 180.1e-9} {set scale 10.0}
+    list [expr {-1e-3 * $scale}] [expr {-0.5e-3 * $scale}] [expr {-1e-3 * $scale}]
+}
+
+proc power_code {decision} {
+    return 0
+}
+
+test power-script {power of the measured decisions alone} -body {
+    set folder [makeDirectory power]
+    write_record [file join $folder power.txt] \
+        {time v(vsup) v(xdut.xcore.clkc) v(dout3) v(dout2) v(dout1) v(dout0) i(vdda) i(vddd) i(vrefp)} \
+        [converter_rows 42 power_code power_extra]
+    run_script power $folder
+} -result {0 {power_mw = 4.5}}
+
+test power-script-short {a record with too few decisions fails} -body {
+    set folder [makeDirectory power_short]
+    write_record [file join $folder power.txt] \
+        {time v(vsup) v(xdut.xcore.clkc) v(dout3) v(dout2) v(dout1) v(dout0) i(vdda) i(vddd) i(vrefp)} \
+        [converter_rows 30 power_code power_extra]
+    run_script power $folder
+} -match glob -result {1 {*decisions, 40 needed*}}
+
+test power-script-current {a record without the digital supply's current fails} -body {
+    set folder [makeDirectory power_missing]
+    write_record [file join $folder power.txt] \
+        {time v(vsup) v(xdut.xcore.clkc) v(dout3) v(dout2) v(dout1) v(dout0) i(vdda) i(vrefp)} \
+        [converter_rows 42 power_code {apply {t {list -1e-3 -1e-3}}}]
+    run_script power $folder
+} -match glob -result {1 {*i(vddd)*}}
 
 proc no_extra {t} {
     list
@@ -429,26 +465,47 @@ proc with_load_clock {rows} {
 
 # DOUT steps 6.2 or 6.225 ns after a latch edge, as the 25 ps grid rounds it, so it changes
 # at least 1.8 ns ahead of the next rising edge and 2.175 ns after the last one.
-test convert-script {one wrong code among 32, and DOUT's setup and hold at the next edges} -body {
+set convert_columns {time v(vsup) v(clk) clkc v(dout3) v(dout2) v(dout1) v(dout0) v(vin_source) v(vrefp_source) v(vrefn_source)}
+
+test convert-script {one wrong code among 32} -body {
     set folder [makeDirectory convert]
-    write_record [file join $folder convert.txt] \
-        {time v(vsup) v(clk) v(xdut.xcore.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(vin_source) v(vrefp_source) v(vrefn_source)} \
+    write_record [file join $folder convert.txt] $convert_columns \
         [with_load_clock [converter_rows 70 convert_code convert_extra]]
     run_script convert $folder
+} -result {0 {code_errors = 1}}
+
+test convert-script-margins {the kit-cell record adds DOUT's setup and hold at the next edges} -body {
+    set folder [makeDirectory convert_margins]
+    write_record [file join $folder convert.txt] $convert_columns \
+        [with_load_clock [converter_rows 70 convert_code convert_extra]]
+    run_script convert $folder margins
 } -result {0 {code_errors = 1
 dout_setup_ns = 1.8
 dout_hold_ns = 2.175}}
+
+test convert-script-argument {an unknown argument fails} -body {
+    set folder [makeDirectory convert_argument]
+    write_record [file join $folder convert.txt] $convert_columns \
+        [with_load_clock [converter_rows 70 convert_code convert_extra]]
+    run_script convert $folder margin
+} -match glob -result {1 {*unknown argument 'margin'*}}
 
 test convert-script-missing {a run without its record fails} -body {
     lindex [run_script convert [makeDirectory empty]] 0
 } -result 1
 
-test convert-script-no-clock {a record without the load clock fails} -body {
-    set folder [makeDirectory convert_no_clock]
-    write_record [file join $folder convert.txt] \
-        {time v(vsup) v(xdut.xcore.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(vin_source) v(vrefp_source) v(vrefn_source)} \
+test convert-script-no-latch-clock {a record without the latch clock fails} -body {
+    set folder [makeDirectory convert_no_latch_clock]
+    write_record [file join $folder convert.txt] [lreplace $convert_columns 3 3] \
         [converter_rows 70 convert_code convert_extra]
     run_script convert $folder
+} -match glob -result {1 {*no column clkc*}}
+
+test convert-script-no-clock {a kit-cell record without the load clock fails} -body {
+    set folder [makeDirectory convert_no_clock]
+    write_record [file join $folder convert.txt] [lreplace $convert_columns 2 2] \
+        [converter_rows 70 convert_code convert_extra]
+    run_script convert $folder margins
 } -match glob -result {1 {*no column v(clk)*}}
 
 proc ramp_input {t} {
