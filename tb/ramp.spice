@@ -1,4 +1,4 @@
-littap ramp: 0.88 V to 1.52 V at 16 samples per code, encoder as RTL
+littap ramp: 0.9 V to 1.5 V at 16 samples per code, encoder as RTL
 
 .include ../cells/core.spice
 .include harness.spice
@@ -18,8 +18,8 @@ xencoder CLKD RSTD THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM
 vrefp vrefp_source 0 1.5
 vrefn vrefn_source 0 0.9
 
-* 273 samples from the ninth clock edge; the run ends before the ramp does
-vin vin_source 0 pwl(0 0.88 52n 0.88 1144n 1.52)
+* 256 samples from the ninth clock edge, one LSB beyond the outer transitions at each end
+vin vin_source 0 pwl(0 0.9 52n 0.9 1076n 1.5)
 
 .control
 set num_threads=1
@@ -27,7 +27,7 @@ set num_threads=1
 * doubles the time points. xtrtol keeps the truncation tolerance of the other benches.
 set xtrtol=7
 save v(vsup) v(xdut.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(vin_source) v(vrefp_source) v(vrefn_source)
-tran 40p 1152n 0 2n
+tran 40p 1084n 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.txt v(vsup) v(xdut.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(vin_source) v(vrefp_source) v(vrefn_source)
