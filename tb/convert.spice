@@ -1,7 +1,8 @@
 littap convert: 16 mid-code levels, two samples each, references stepped up at power-up, encoder as RTL
 
 .include ../cells/core.spice
-.include harness.spice
+.include feeds.spice
+.include clock.spice
 .include encoder_pins.spice
 .include encoder_cosim.spice
 .param clock_start=4n

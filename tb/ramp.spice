@@ -1,7 +1,8 @@
 littap ramp: 0.9 V to 1.5 V at 16 samples per code, encoder as RTL
 
 .include ../cells/core.spice
-.include harness.spice
+.include feeds.spice
+.include clock.spice
 .include encoder_pins.spice
 .include encoder_cosim.spice
 .param clock_start=20n

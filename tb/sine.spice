@@ -1,7 +1,8 @@
 littap sine: full-scale 123.05 MHz input, 8 settling and 128 measured samples at 250 MS/s, encoder as RTL
 
 .include ../cells/core.spice
-.include harness.spice
+.include feeds.spice
+.include clock.spice
 .include encoder_pins.spice
 .include encoder_cosim.spice
 .param clock_start=20n

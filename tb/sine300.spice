@@ -2,7 +2,6 @@ littap sine300: full-scale 147.66 MHz input, 8 settling and 128 measured samples
 
 .include ../cells/core.spice
 .include feeds.spice
-.include loads.spice
 .include encoder_pins.spice
 .include encoder_cosim.spice
 .param clock_start=20n clock_period={10n / 3}
