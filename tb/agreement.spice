@@ -115,7 +115,7 @@ while k <= 15
   let k = k + 1
 end
 
-* each run ends before the sixth rising clock edge, so THERM holds the fifth decision
+* each run ends before the fourth rising clock edge, so THERM holds the third decision
 let count = 0
 while count < 8
   let k = 1
@@ -124,7 +124,7 @@ while count < 8
     alter vin$&k dc = $&trial
     let k = k + 1
   end
-  tran 40p 21.5n 0 200p
+  tran 40p 13.5n 0 200p
   let last = length(v(vsup)) - 1
   let k = 1
   while k <= 15
