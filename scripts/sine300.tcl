@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 set settle 8
-set samples 128
+set samples 64
 set levels 16
 set rate 300e6
 set bits {v(dout3) v(dout2) v(dout1) v(dout0)}

@@ -1,4 +1,4 @@
-littap sine300: full-scale 147.66 MHz input, 8 settling and 128 measured samples at 300 MS/s, encoder as RTL
+littap sine300: full-scale 145.31 MHz input, 8 settling and 64 measured samples at 300 MS/s, encoder as RTL
 
 .include ../cells/core.spice
 .include feeds.spice
@@ -25,15 +25,15 @@ xencoder CLKD RSTD THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM
 vrefp vrefp_source 0 1.5
 vrefn vrefn_source 0 0.9
 
-* 63 cycles in 128 samples
-vin vin_source 0 sin(1.2 0.3 147.65625meg 20n)
+* 31 cycles in 64 samples, whose phases put each inner code at least twice on the full-scale input
+vin vin_source 0 sin(1.2 0.3 145.3125meg 20n)
 
 .control
 set num_threads=1
 * xtrtol keeps trtol at 7 beside the XSPICE encoder, as in ramp
 set xtrtol=7
 save v(vsup) v(xdut.clkc) v(dout3) v(dout2) v(dout1) v(dout0)
-tran 40p 480n 0 2n
+tran 40p 270n 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata sine300.txt v(vsup) v(xdut.clkc) v(dout3) v(dout2) v(dout1) v(dout0)

@@ -411,20 +411,41 @@ proc no_extra {t} {
     list
 }
 
+proc sine300_code {decision} {
+    set vin [expr {1.2 + 0.3 * sin(2 * acos(-1) * 31.0 / 64.0 * ($decision - 8))}]
+    set code [measure::ideal_code $vin 0.9 1.5 16]
+    expr {$code == 5 ? 4 : $code}
+}
+
 test sine300-script {a missing code at 300 MS/s} -body {
     set folder [makeDirectory sine300]
     set period [expr {10e-9 / 3}]
     write_record [file join $folder sine300.txt] \
         {time v(vsup) v(xdut.clkc) v(dout3) v(dout2) v(dout1) v(dout0)} \
-        [converter_rows 136 sine_code no_extra $period [expr {1.55 * $period}]]
+        [converter_rows 74 sine300_code no_extra $period [expr {1.55 * $period}]]
     run_script sine300 $folder
 } -result {0 {missing_codes = 1}}
+
+# 64 decisions of 31 cycles put every code of an ideal converter on the record, at any phase
+proc sine300_ideal {decision} {
+    set vin [expr {1.2 + 0.3 * sin(2 * acos(-1) * 31.0 / 64.0 * ($decision - 8) + 0.3)}]
+    measure::ideal_code $vin 0.9 1.5 16
+}
+
+test sine300-script-ideal {no missing code from an ideal converter} -body {
+    set folder [makeDirectory sine300_ideal]
+    set period [expr {10e-9 / 3}]
+    write_record [file join $folder sine300.txt] \
+        {time v(vsup) v(xdut.clkc) v(dout3) v(dout2) v(dout1) v(dout0)} \
+        [converter_rows 74 sine300_ideal no_extra $period [expr {1.55 * $period}]]
+    run_script sine300 $folder
+} -result {0 {missing_codes = 0}}
 
 test sine300-script-rate {a record at 250 MS/s fails} -body {
     set folder [makeDirectory sine300_slow]
     write_record [file join $folder sine300.txt] \
         {time v(vsup) v(xdut.clkc) v(dout3) v(dout2) v(dout1) v(dout0)} \
-        [converter_rows 136 sine_code no_extra]
+        [converter_rows 74 sine300_code no_extra]
     run_script sine300 $folder
 } -match glob -result {1 {*4.000 ns apart, not at 300 MS/s*}}
 
@@ -433,9 +454,9 @@ test sine300-script-short {a record that stops early fails} -body {
     set period [expr {10e-9 / 3}]
     write_record [file join $folder sine300.txt] \
         {time v(vsup) v(xdut.clkc) v(dout3) v(dout2) v(dout1) v(dout0)} \
-        [converter_rows 100 sine_code no_extra $period [expr {1.55 * $period}]]
+        [converter_rows 60 sine300_code no_extra $period [expr {1.55 * $period}]]
     run_script sine300 $folder
-} -match glob -result {1 {*decisions, 136 needed*}}
+} -match glob -result {1 {*decisions, 72 needed*}}
 
 proc convert_code {decision} {
     # decisions from 152 ns hold mid-code levels, code k at decisions 2k and 2k+1
