@@ -91,7 +91,7 @@ The reference buffers and the input source must not be referred to the VSSA pin 
 Electrical characteristics
 --------------------------
 
-Every figure in the table below comes from the clean-clone run of ``.ci/run`` whose results the README gives, through ``make datasheet``. Min and Max are taken over the five corners and Typ is the tt figure. A row measured at one corner only gives its corner in brackets. The Netlist column says what was simulated: ``extracted`` or ``schematic`` as the sign-off run reports it. The converter benches (sine, sine300, ramp, convert, bypass) simulate the reference core and the 15 comparator slices as extracted from their layouts (capacitance only) with the schematic bias, clock driver and decoupling, and the sign-off run reports them as schematic even so. The offset rows and the preamplifier's gain, bandwidth and output common mode are taken on the extracted slice, and the tail margin on a schematic copy of the preamplifier beside it. The bias rows are schematic, with the drawn metal4 rail bus as kit resistors. The model rows (sndr, agreement) come from the real-number model, whose parameters are simulated on the same netlists (the extracted slices among them) at the bench's corner.
+Every figure in the table below comes from the clean-clone run of ``.ci/run`` whose results the README gives, through ``make datasheet``. Min and Max are taken over the five corners and Typ is the tt figure. A row measured at one corner only gives its corner in brackets. The Netlist column says what was simulated: ``extracted`` or ``schematic`` as the sign-off run reports it. The converter benches (sine, power, sine300, ramp, convert, bypass) simulate the reference core and the 15 comparator slices as extracted from their layouts (capacitance only) with the schematic bias, clock driver and decoupling, and the sign-off run reports them as schematic even so. ``power`` runs the encoder as kit-cell transistors, and the others run it as its RTL through d_cosim with its pin capacitance. The offset rows and the preamplifier's gain, bandwidth and output common mode are taken on the extracted slice, and the tail margin on a schematic copy of the preamplifier beside it. The bias rows are schematic, with the drawn metal4 rail bus as kit resistors. The model rows (sndr, agreement) come from the real-number model, whose parameters are simulated on the same netlists (the extracted slices among them) at the bench's corner.
 
 .. include:: characteristics.rst
 
@@ -124,11 +124,11 @@ DOUT setup slack, ss_n40C_1v60 Liberty        0.108 ns    ``make flow`` (dout_se
 DOUT hold slack, ss_n40C_1v60 Liberty         2.821 ns    ``make flow`` (dout_hold_slow_ns)
 DOUT setup slack, ff_n40C_1v95 Liberty        0.852 ns    ``make flow`` (dout_setup_fast_ns)
 DOUT hold slack, ff_n40C_1v95 Liberty         2.223 ns    ``make flow`` (dout_hold_fast_ns)
-DOUT settled before the capturing CLK edge    1.095 ns    ``convert`` at ss_cold (dout_setup_ns), transistors
-DOUT held after the capturing CLK edge        2.803 ns    ``convert`` at ss_cold (dout_hold_ns), transistors
+DOUT settled before the capturing CLK edge    1.095 ns    ``convert_cells`` at ss_cold (dout_setup_ns), transistors
+DOUT held after the capturing CLK edge        2.803 ns    ``convert_cells`` at ss_cold (dout_hold_ns), transistors
 ============================================  ==========  =========================================================
 
-At the slow Liberty corner the register has 0.108 ns of setup margin. The transistor figures come from ``convert`` at ss_cold in the CI run (kit-cell encoder and clock driver, extracted comparator slices and reference core), over every DOUT change from the first decision that the bench counts to the end of its record. The kit's slow Liberty is slower than the transistor models at ss_cold (see the Slow Liberty entry of the design notes), so the flow's slack is the figure to budget from.
+At the slow Liberty corner the register has 0.108 ns of setup margin. The transistor figures come from ``convert_cells`` at ss_cold in the run of ``make convert-cells`` (outside CI: ``convert``'s input with the kit-cell encoder and clock driver, extracted comparator slices and reference core), over every DOUT change from the first decision that the bench counts to the end of its record. Over the five corners that run gave 1.095 to 1.627 ns of setup and 2.334 to 2.803 ns of hold, with no wrong code. The kit's slow Liberty is slower than the transistor models at ss_cold (see the Slow Liberty entry of the design notes), so the flow's slack is the figure to budget from.
 
 Model
 -----

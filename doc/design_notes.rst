@@ -376,6 +376,29 @@ XSPICE lowers trtol
 Encoder RTL without a timescale
    Icarus output reached ngspice only when the module had a timescale. In a scratch deck of the encoder alone, DOUT stayed at 0 without one. ``make cosim`` compiles a one-line timescale file ahead of ``rtl/encoder.sv``, which stays unchanged.
 
+Encoder as RTL in sine and convert
+   ``sine`` and ``convert`` run the encoder as its RTL through d_cosim with its pin loads, as ``ramp`` and ``sine300`` do. The kit-cell encoder runs in the ``power`` bench at tt and in ``convert_cells`` at the five corners (``make convert-cells``, outside CI). At tt ``sine`` took 4.0 minutes and read 0.769 mV of ladder ripple, 3.950 mV of tap error, no missing code and 25.62 dB, against 0.77 mV, 3.91 mV, no missing code and 25.69 dB with kit cells in the previous CI run (``signoff sim signoff/littap.toml sine --corner tt``, extracted core and slices, on a machine shared with other runs). ``convert`` at tt took 2.5 minutes with no wrong code, and the gate-tie fault still gave 30 wrong codes in it. The RTL's DOUT edges come from its bridges at a fixed delay, so ``scripts/convert.tcl`` prints DOUT's setup and hold at the load flip-flops only for ``convert_cells`` (argument ``margins``).
+
+Power on its own bench
+   ``power`` (``tb/power.spice``) runs the macro with the kit-cell encoder on a full-scale sine of 15 cycles in 32 samples (117.19 MHz), so that every comparator and encoder flip-flop toggles in the window. ``scripts/power.tcl`` averages the VDDA, VDDD and VREFP power over the 32 decisions after 8 settling ones, as a buffer on the same supply would draw it. At tt it read 6.18 mW in 2.7 minutes (``signoff sim signoff/littap.toml power --corner tt``), against 6.19 mW over the 128 samples of the kit-cell ``sine`` in the previous CI run.
+
+Block simulations on the first clock edge
+   The model's offset and delay searches ran 6 ns a step and decided on the second rising clock edge. Each step now decides on the first edge after the operating point, which holds every latch in reset with its input settled, and ends at 2.8 ns, before the clock falls. The delay search takes 8 steps to 4 ps in place of 10 to 1 ps, and places its trials against the clock source's midpoint, so no run is spent finding the clock pin's edge. Each step is still written against the crossing of the comparator's own clock pin, taken from the first run, because the crossing moved by up to 0.3 ps between runs with the input's kick and a crossing taken in every run spoiled the bracket.
+
+   Over two mismatch samples at tt (``signoff sim signoff/littap.toml sndr --corner tt --samples 2``, before and after), the offsets moved by -0.10 to +0.29 mV (+0.14 mV on average), the delays by -3.2 and -2.0 ps on average with a spread of a few picoseconds, and the SNDR from 25.117 and 25.035 dB to 25.086 and 25.043 dB. A sample took about 43 s in place of 100 s. Setting every delay of the first sample to the mean moved its SNDR by +0.03 dB, and adding a uniform +-4 ps to each delay moved it by -0.035 dB, so a 4 ps search is enough for the model's SNDR. The transition levels of ``agreement`` do not depend on the delays. ``agreement`` gave 0.0241 LSB at tt and 0.0423 LSB at ff_hot, as before the change, and the comparator-area fault gave 18.3 and 19.0 dB over its first two samples.
+
+No DOUT flip-flops beside the RTL encoder
+   The d_cosim bridges drive DOUT without a source impedance, so the four kit flip-flops on DOUT load nothing in ``sine``, ``convert``, ``ramp`` and ``sine300`` but the bench's CLK buffer, and they were 96 of the 1,147 transistors of each of those decks. They are left out there and kept in the kit-cell benches (``power``, ``convert_cells``, ``package``). In a 60 ns scratch cut of ``sine`` at tt the transient took 29.8 s in place of 32.3 s. The whole ``sine`` at tt then read 0.770 mV of ripple, 3.940 mV of tap error, no missing code and 25.57 dB, against 0.769 mV, 3.950 mV and 25.62 dB with the flip-flops, and ``ramp`` at tt 0.0625 and 0.163 LSB as before (``signoff sim signoff/littap.toml sine ramp --corner tt``).
+
+Sine300 on 64 samples
+   ``sine300`` takes 64 measured samples of 31 cycles in place of 128 of 63. The 64 sampling phases are 2 pi / 64 apart, so the full-scale input moves by at most 29.5 mV between neighbouring phases at its steepest, under one LSB, and every inner code is hit at least once on each slope of an ideal converter. At tt, ss_hot and ff_cold every code appeared, each inner code two to six times (``signoff sim signoff/littap.toml sine300 --corner tt,ss_hot,ff_cold``), and a run took about 2.3 minutes in place of 5.
+
+Device bypass tried
+   ngspice leaves device bypass off. With ``bypass=1`` a 20 ns cut of ``convert`` spent 4.6 s in device evaluation in place of 7.6 s, but at tt ``agreement`` read 0.041 LSB in place of 0.024 LSB and ``sine`` 3.81 mV of tap error in place of 3.95 mV, because a bypassed device keeps its last evaluation until its voltages move by about the relative tolerance, which is larger than the searches' resolution. The benches keep bypass off. Raising the transient iteration limit (itl4 from 10 to 20 and 40) left the iterations and rejected points of a 60 ns cut of ``sine`` unchanged, so no time point is cut short by the iteration limit.
+
+Ramp span
+   ``ramp`` runs from 0.9 V to 1.5 V, one LSB beyond the outer transition levels at each end, in place of 0.88 V to 1.52 V. It keeps 16 samples a code (256 measured samples) and stops at 1,084 ns in place of 1,152 ns. At tt both decks gave a DNL of 0.0625 LSB, and the INL read 0.163 LSB against 0.131 LSB, both at transition 1 (``signoff sim signoff/littap.toml ramp --corner tt`` on each deck, 6.3 and 7.1 minutes). Each transition is read on the ramp's grid of 1/16 LSB, and the new start moved that grid by 0.53 of a sample, so every level moved by about half a sample (1.2 mV).
+
 Layout
 ------
 
@@ -659,7 +682,7 @@ Package bench on the extracted slices
 Stretch benches
 ---------------
 
-``sine300`` runs the analog core at 300 MS/s. Its input is a full-scale sine at 63/128 of the sample rate (147.66 MHz) from 50 ohm, with 8 settling and 128 measured samples, and it prints missing_codes for the row missing_codes_300. The encoder runs as its RTL through d_cosim, as in ``ramp``, because missing codes rest on the encoder's function and not on its cells. The deck has its own clock and reset lines with a period of 10/3 ns, and ``scripts/sine300.tcl`` fails if the decisions are not 300 MS/s apart.
+``sine300`` runs the analog core at 300 MS/s. Its input is a full-scale sine at 31/64 of the sample rate (145.31 MHz) from 50 ohm, with 8 settling and 64 measured samples, and it prints missing_codes for the row missing_codes_300. The encoder runs as its RTL through d_cosim, as in ``ramp``, because missing codes rest on the encoder's function and not on its cells. The deck has its own clock and reset lines with a period of 10/3 ns, and ``scripts/sine300.tcl`` fails if the decisions are not 300 MS/s apart.
 
 ``bypass`` runs two analog cores on the sine bench's 123.05 MHz input. In one of them each ladder tap L1 to L15 is shorted to its comparator-side tap T1 to T15 by a 1 by 1 um kit metal1 resistor (sky130_fd_pr__res_generic_m1), which is 0.13 ohm at tt and 0.08 to 0.20 ohm over the corners. Each core has its own supply, ground, reference and input routes and its own bias current, and its THERM, CLKD and RSTD pins carry the encoder's pin capacitance as in ``ramp``. The cores share only the ideal sources, the clock and reset buffers and the bench ground. ``scripts/bypass.tcl`` reads the tap-8 ladder-side ripple of each core as ``sine`` reads ladder_ripple_mv, over 8 settling and 32 measured samples. It prints ripple_gated_mv, ripple_bypassed_mv and their ratio ripple_ratio, and writes L8 and T8 of both cores with the gated core's latch clock over the measured samples to ``tap8.txt`` in its run folder.
 
@@ -670,10 +693,11 @@ File                   Contents
 =====================  ==========================================================================
 feeds.spice            supplies, grounds, IBIAS, the 50 ohm input and the reference routes
 clock.spice            the 250 MS/s clock and reset through kit buffers
-loads.spice            the DOUT flip-flops
-harness.spice          the three files above, for every converter bench at 250 MS/s
-encoder_pins.spice     the encoder's pin capacitance on THERM, CLKD and RSTD (``ramp``, ``sine300``, ``bypass``)
-encoder_cosim.spice    the encoder RTL through d_cosim with its bridges (``ramp``, ``sine300``)
+loads.spice            the DOUT flip-flops, for the benches with the kit-cell encoder
+harness.spice          the three files above, for ``power`` and ``convert_cells``
+encoder_pins.spice     the encoder's pin capacitance on THERM, CLKD and RSTD (``sine``, ``convert``, ``ramp``, ``sine300``, ``bypass``)
+encoder_cosim.spice    the encoder RTL through d_cosim with its bridges (``sine``, ``convert``, ``ramp``, ``sine300``)
+convert_feeds.spice    the references' power-up step and the 16 mid-code input levels (``convert``, ``convert_cells``)
 package_feeds.spice    supplies and grounds through bond wires with package capacitors (``package``, ``package_kelvin``)
 =====================  ==========================================================================
 
@@ -793,11 +817,11 @@ The parameter file is named by the plusarg ``+params=FILE``. Each line holds a n
      - VIN - VREF at the turnover of each comparator alone, with its own bias, its reference from 2 ohm at its own tap and VIN from 50 ohm, searched to 0.1 mV over +-0.2 V (``model_offsets.spice``)
    * - delay
      - s
-     - minus the aperture of each comparator alone against its clock pin, from a step of 1 LSB centred on its own threshold (20 ps edge, 50 ohm source), searched to 1 ps over +-0.5 ns (``model_delays.spice``)
+     - minus the aperture of each comparator alone against its clock pin, from a step of 1 LSB centred on its own threshold (20 ps edge, 50 ohm source), searched to 4 ps over +-0.5 ns about the clock source's midpoint (``model_delays.spice``)
 
 ``scripts/model_params.tcl`` writes these decks into the run folder with the header and netlist that signoff supplies, runs them and writes ``model_parameters.txt``. The 15 offset searches run in one deck of 15 comparators that share nothing (``tb/model_comparator.spice``), and so do the delays. The delay is taken against the comparator's own clock pin, so the model leaves out the common delay of the macro's clock driver, which shifts every sampling instant alike.
 
-``agreement`` searches each transition to 0.01 LSB in two ways. On the transistors, the analog core is rewritten at run time from ``cells/core.spice`` (``model::split_core``) so that each comparator has its own input from 50 ohm. Each drawn slice carries its own stretch of the VIN rail, so the extraction splits the input wire with the comparators. Everything else, including refcore, bias, the clock driver, decaps and wire loads, is as in littap. THERM is loaded by MIM capacitors as in ``ramp``, and each decision is read from THERM after the fifth rising clock edge. On the model, ``tb/model_search.sv`` searches DOUT with parameters from the same corner's block simulations. The bench prints transition_error_lsb and worst_transition, and writes ``agreement.txt`` with the 15 levels on both sides.
+``agreement`` searches each transition to 0.01 LSB in two ways. On the transistors, the analog core is rewritten at run time from ``cells/core.spice`` (``model::split_core``) so that each comparator has its own input from 50 ohm. Each drawn slice carries its own stretch of the VIN rail, so the extraction splits the input wire with the comparators. Everything else, including refcore, bias, the clock driver, decaps and wire loads, is as in littap. THERM is loaded by MIM capacitors as in ``ramp``, and each decision is read from THERM after the third rising clock edge. On the model, ``tb/model_search.sv`` searches DOUT with parameters from the same corner's block simulations. The bench prints transition_error_lsb and worst_transition, and writes ``agreement.txt`` with the 15 levels on both sides.
 
 ``sndr`` makes the block simulations with the sample's own mismatch, runs ``tb/model_sine.sv`` on a coherent sine from 0.9 to 1.5 V in bin 511 of 1024 samples at 250 MS/s (124.755859375 MHz), and prints sndr_db and offsets_sigma_mv (the sigma of the sample's 15 offsets). The codes are written to ``sndr_codes.txt`` in the run folder. The input is updated on a 1 ps grid, which moves a sample by at most 0.23 mV. An ideal set of parameters gives 25.60 dB on this record.
 
@@ -826,7 +850,7 @@ Block simulations over the time budget
    With the offset bench's 20 ps print step as the maximum step and a dfrtn_1 flip-flop on each output, the offset deck took 73 s and the delay deck 71 s at tt. A MIM capacitor of one D pin (as in ``ramp``) replaced the flip-flop, and the maximum step was raised. The offsets were unchanged by the load at tt, and with a mismatch draw (seed 3) a 200 ps maximum step gave the same 15 offsets as 20 ps within one 0.1 mV search step (two of 15 moved by one step). The delay itself does not converge with the step (58.1, 60.1, 63.0 and 64.5 ps at 200, 50, 20 and 10 ps maximum steps, nominal devices, each comparator sampling that long before its clock pin's edge), but with mismatch the differences between comparators moved by at most 1.5 ps between 50 ps and 20 ps. Shifting every delay of sample 1 by 3 ps moved its SNDR by 0.02 dB. The offset deck now takes about 16 s with a 200 ps maximum step, and the delay deck about 26 s with 50 ps.
 
 Maximum step of the agreement search
-   A 200 ps maximum step gave the same 15 thresholds at tt as 40 ps (32 s) and as 1 ns (44 s, slower from its Newton iterations), and reading the tenth decision in place of the fifth (41.5 ns) gave the same thresholds too, so the decisions have settled by the fifth edge.
+   A 200 ps maximum step gave the same 15 thresholds at tt as 40 ps (32 s) and as 1 ns (44 s, slower from its Newton iterations), and reading the tenth decision in place of the fifth (41.5 ns) gave the same thresholds too, so the decisions have settled by the fifth edge. On the extracted slices the third decision (13.5 ns a step) gave the same 15 thresholds as the fifth at tt, ss_hot and ff_cold (scratch copy, ``signoff sim signoff/littap.toml agreement --corner tt,ss_hot,ff_cold``, against the CI run), and the search now reads the third. A corner's eight steps then took about 57 s in place of 94 s.
 
 Agreement
 ~~~~~~~~~

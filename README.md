@@ -18,7 +18,7 @@ Fifteen comparators see the same near-Nyquist input, so their kickback and feedt
 
 ## Results
 
-All figures below come from one clean-clone run of `.ci/run` (`signoff run` on `signoff/comparator.toml`, `signoff/littap.toml` and `signoff/refcore.toml`, ngspice with the gear method and KLU). The converter benches simulate the reference core and the 15 comparator slices as extracted from their layouts (capacitance only), with the schematic bias, clock driver and decoupling, and `signoff` labels those rows "on the schematic" even so. `gates` simulates the extracted core with schematic preamps as its load, in both configurations. `offset` and the preamp's gain, bandwidth and output common mode are taken on the extracted slice, and the tail margin on a schematic copy of the preamp beside it. `bias` is a schematic bench that carries the drawn metal4 rail bus as kit resistors. `ramp` and `sine300` run the encoder as its RTL through d_cosim, and `convert` and `sine` run it as kit-cell transistors. `agreement` and `sndr` rest on the real-number model, whose parameters come from block simulations at the bench's corner on the same netlists, the extracted slices among them. The typical corner is tt, 1.80 V, 27 C, and the worst is taken over the five corners of `signoff/corners.toml` (tt, ss_cold, ss_hot, ff_cold, ff_hot). A single bench at tt is `make bench` (once, for the encoder netlist, its RTL for d_cosim, the drawn layouts and the model) followed by `signoff sim signoff/littap.toml BENCH --corner tt`. doc/datasheet.rst gives every row with its least, typical and greatest figure.
+All figures below come from one clean-clone run of `.ci/run` (`signoff run` on `signoff/comparator.toml`, `signoff/littap.toml` and `signoff/refcore.toml`, ngspice with the gear method and KLU). The converter benches simulate the reference core and the 15 comparator slices as extracted from their layouts (capacitance only), with the schematic bias, clock driver and decoupling, and `signoff` labels those rows "on the schematic" even so. `gates` simulates the extracted core with schematic preamps as its load, in both configurations. `offset` and the preamp's gain, bandwidth and output common mode are taken on the extracted slice, and the tail margin on a schematic copy of the preamp beside it. `bias` is a schematic bench that carries the drawn metal4 rail bus as kit resistors. `sine`, `convert`, `ramp` and `sine300` run the encoder as its RTL through d_cosim with its pin capacitance, and `power` runs it as kit-cell transistors. Outside CI, `make convert-cells` runs `convert`'s input with the kit-cell encoder at the five corners, for its codes and DOUT's timing at the bench's load flip-flops. `agreement` and `sndr` rest on the real-number model, whose parameters come from block simulations at the bench's corner on the same netlists, the extracted slices among them. The typical corner is tt, 1.80 V, 27 C, and the worst is taken over the five corners of `signoff/corners.toml` (tt, ss_cold, ss_hot, ff_cold, ff_hot). A single bench at tt is `make bench` (once, for the encoder netlist, its RTL for d_cosim, the drawn layouts and the model) followed by `signoff sim signoff/littap.toml BENCH --corner tt`. doc/datasheet.rst gives every row with its least, typical and greatest figure.
 
 `sine` and `bypass` take a 200 ps maximum time step. It reads the ladder-side ripple peak, a kick about 50 ps wide, about 0.02 mV lower than a 40 ps step does (design notes, Ripple read from a 50 ps kick).
 
@@ -96,7 +96,7 @@ The preamp gain row is still unmet and stands in `signoff/pending` with its thre
 | scripts/render.py | KLayout script that renders doc/refcore.png and doc/comparator.png (KLayout runs Python or Ruby, not Tcl) |
 | tests/ | tests of the measurements, the model and the datasheet generator (tests/cases holds their inputs) and the planted faults (tests/faults) |
 | signoff/ | the sign-off configurations (littap.toml for the converter, refcore.toml and comparator.toml for the drawn blocks), the locked rows copied from the lock, the list of open items and the records of the preamp gain's three attempts (out_of_reach/) |
-| sweeps/ | configurations run outside CI: the crossings, the ramp with mismatch and the sine through bond wires |
+| sweeps/ | configurations run outside CI: the crossings, the ramp with mismatch, the sine through bond wires and `convert` with the kit-cell encoder |
 | doc/ | the datasheet with its generated table and plots, the design review, the design notes, the crossings, the mismatch ramp and package records and the pictures of the core and the slice |
 
 ## Running
@@ -122,6 +122,7 @@ The tests of the measurement scripts:
 | `make crossings` | block benches and `convert` at the four crossing corners (outside CI); doc/crossings.rst records the result |
 | `make mismatch-ramp` | the ramp at tt over 10 mismatch samples beside the offset bench, and regenerates doc/mismatch_ramp.rst (outside CI) |
 | `make package` | the sine with every supply and ground pin through a bond wire at the five corners, and regenerates doc/package.rst (outside CI) |
+| `make convert-cells` | `convert` with the kit-cell encoder at the five corners, with DOUT's setup and hold at the bench's load flip-flops (outside CI) |
 | `make model` | builds the model's Verilator testbenches in build/model |
 | `make logic` | the logic bench into build/logic |
 | `make flow` | the encoder's OpenROAD flow into build/flow |
