@@ -23,7 +23,10 @@ vin vin_source sense sin(1.2 0.3 123.046875meg 20n)
 set num_threads=1
 save v(vsup) v(xdut.xcore.clkc) v(dout3) v(dout2) v(dout1) v(dout0) v(xdut.xcore.l8) v(xdut.xcore.t8) v(sense)
 + v(vssa) v(vss) i(vdda) i(vddd) i(vrefp) i(lpina) i(lpind) i(lpinsa) i(lpins)
-tran 40p 572n
+* 35 ps cap. With 40 ps, the steps after each clock breakpoint (4, 8, 16 and 32 ps, then the cap) reach
+* the next one exactly, so none is forced onto it and rounding drift builds up until the forced step is
+* 5.5e-21 s and fails to converge (ss_cold, ss_hot).
+tran 40p 572n 0 35p
 
 * ladder, tap and grounds against the references' ground, which sets both the taps and VIN
 let ladder8 = v(xdut.xcore.l8) - v(sense)
