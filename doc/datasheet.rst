@@ -74,7 +74,7 @@ The five corners that every bench runs are tt (1.80 V, 27 C), ss_cold (1.62 V, -
 Supply and ground connection
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each comparator-side tap is held to VSSA by its capacitor above 7 to 25 MHz, so any voltage between VSSA and the ground of the reference buffers and the input source reaches the comparators as tap error. The macro closes its own switching current in about 220 pF of MOS decoupling, part of which ties VSSA to VSS, and needs no more than the package provides below. With this connection the tap-8 error and the ladder-side ripple stay within their 5 mV at all five corners (``make package``, recorded in the Package record).
+Each comparator-side tap is held to VSSA by its capacitor above 7 to 25 MHz, so any voltage between VSSA and the ground of the reference buffers and the input source reaches the comparators as tap error. The macro closes its own switching current in about 220 pF of MOS decoupling, part of which ties VSSA to VSS, and needs no more than the package provides below. With this connection the tap-8 error stays within its 5 mV at all five corners (``make package``, recorded in the Package record). The ladder-side ripple does so with the record's 35 ps simulation step, but a 10 ps step reads 5.14 mV at ff_cold (a scratch copy of the package deck on the extracted slices, design notes, Time-step failure at the slow corners).
 
 =============================================== ================================================
 Connection                                       Condition
@@ -86,7 +86,7 @@ VSSA and VSS                                     joined at the package ground
 VIN and the references                           referred to that package ground
 =============================================== ================================================
 
-The reference buffers and the input source must not be referred to the VSSA pin through a sense route of their own, because that route carries their return current. With 1 nH and 0.5 ohm in it, the ladder-side ripple reached 6.72 mV at ff_cold. Pin routes of 2 nH gave 5.76 mV of tap error and 6.37 mV of ripple at ff_cold. The macro's decoupling is in its schematic, and these figures come from schematic comparators with the extracted reference core. A rerun on the extracted comparator slices met both rows at tt, ff_cold and ff_hot and did not converge at ss_cold and ss_hot (design notes, Package bench on the extracted slices).
+The reference buffers and the input source must not be referred to the VSSA pin through a sense route of their own, because that route carries their return current. With 1 nH and 0.5 ohm in it, the ladder-side ripple reached 6.72 mV at ff_cold. Pin routes of 2 nH gave 5.76 mV of tap error and 6.37 mV of ripple at ff_cold. The macro's decoupling is in its schematic, and these figures come from schematic comparators with the extracted reference core. On the extracted comparator slices, with the sense route, the tap error reached 4.98 mV at ff_hot (Package record, design notes, Time-step failure at the slow corners).
 
 Electrical characteristics
 --------------------------

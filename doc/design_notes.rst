@@ -656,6 +656,46 @@ Bond wires of 2 nH
 Package bench on the extracted slices
    ``make package`` was run once more after the slices were drawn. At tt, ff_cold and ff_hot ``package`` gave 3.86, 3.23 and 3.18 mV of tap error, 2.07, 1.97 and 2.13 mV of ladder-side ripple and no missing code. At ss_cold and ss_hot ngspice stopped with "Timestep too small" at 454 ns and 262 ns, with the trouble at the reset source's branch (vrst#branch), so ``make package`` failed and the Package record was not regenerated. ``package_kelvin`` ran at every corner, with 4.96 mV of tap error and 3.89 mV of ripple at ff_hot at worst. The cause of the two failures was not traced. ``scripts/package_record.tcl`` now takes the netlists it names from the run's cell file, and it stops on a run with a corner missing. The Package record is still the run on schematic comparators.
 
+Time-step failure at the slow corners
+   The two stops fall exactly on the start of a falling edge of the clock source (22 ns plus a whole number of 4 ns periods), where ngspice holds a breakpoint. ``signoff sim sweeps/package.toml package --corner ss_hot`` stopped again at 262 ns, and copies of that run's deck which saved every node from 250 ns at ss_hot and from 444 ns at ss_cold stopped at the same instants. In both, the last accepted point lay 104 ulps (5.5e-21 s) short of the breakpoint. ngspice, which is built with XSPICE here, takes a breakpoint as reached within 100 ulps or within its minimum breakpoint interval, which is 10 times its minimum step (4e-21 s with the 40 ps cap). Beyond that it forces a step of the remainder, so it stepped 5.5e-21 s, failed to converge, failed again at its minimum step of 4e-22 s and stopped at 5e-23 s. At so short a step the charge terms swamp every current, and the unknown reported is the reset source's branch current, which is almost zero against the 1 pA absolute tolerance because its only load is a kit buffer's gate.
+
+   The shortfall is rounding in the time axis. After each clock breakpoint ngspice steps a tenth of the previous step and doubles it up to the cap, which with 40 ps gives 4, 8, 16 and 32 ps and then 40 ps steps. That pattern ends exactly on the next breakpoint after both the 100 ps edge and the 1.9 ns flat, so no step was ever computed onto a breakpoint. Each was taken as reached within the window, the time was never set onto it, and the shortfall grew by 6 ulps every 2 ns (74 ulps at 252 ns, 98 at 260 ns, and the same at 444 to 452 ns at ss_cold). No point at a breakpoint in the saved windows lay on it. At ss_hot, THERM4 to THERM12 had fallen only 0.1 to 0.7 ns before the failing edge and the encoder's flip-flops were still settling at it. Why the runs at tt and the fast corners got through with the 40 ps cap was not traced.
+
+   The circuit is not at fault, so the bench was changed. Both package decks now cap the step at 35 ps, at which neither spacing is a whole number of steps after the 3.5 to 28 ps start, so that every stretch ends on a step computed onto its breakpoint. Copies of ``package`` at ss_cold and ss_hot with that cap ran the full 572 ns, and 447 of their points at breakpoints lay exactly on them, with none more than 2 ulps off. The 200 ps cap of ``sine`` also ran through at both slow corners (441 and 443 exact points), but it moved the ladder-side ripple at tt from 2.07 to 3.59 mV, so it was not taken.
+
+   The ladder-side ripple is the peak of the kick at the DOUT edge, a dip reached in about 20 ps, read from the simulated points, so it depends on the step far more than in ``sine``. ``package`` on the extracted slices:
+
+   ======  =======  ===============  ==================  ==================================================
+   Cap     Corner   Tap error (mV)   Ladder ripple (mV)  Run
+   ======  =======  ===============  ==================  ==================================================
+   10 ps   tt       4.04             3.39                scratch copy of the committed deck
+   20 ps   tt       3.98             2.90                scratch copy of the committed deck
+   35 ps   tt       3.89             2.09                ``make package``
+   40 ps   tt       3.86             2.07                ``signoff sim`` of the deck before the change
+   200 ps  tt       4.13             3.59                ``make package`` with a 200 ps cap, stopped early
+   10 ps   ss_cold  4.43             2.08                scratch copy of the committed deck
+   35 ps   ss_cold  4.51             1.17                ``make package``
+   10 ps   ff_cold  3.57             5.14                scratch copy of the committed deck
+   20 ps   ff_cold  3.48             3.48                scratch copy of the committed deck
+   35 ps   ff_cold  3.28             2.07                ``make package``
+   10 ps   ff_hot   3.55             4.18                scratch copy of the committed deck
+   20 ps   ff_hot   3.44             3.44                scratch copy of the committed deck
+   35 ps   ff_hot   3.22             2.21                ``make package``
+   ======  =======  ===============  ==================  ==================================================
+
+   The ripple read higher at every cap finer than 35 ps and had not settled at 10 ps. At ff_cold it read 5.14 mV with a 10 ps cap, over its 5 mV limit, against 2.07 mV with 35 ps, so the ripple row is not shown met at ff_cold and stands in ``signoff/pending``. The 40 ps cap, with which the earlier records were made, read 0.02 mV below 35 ps at tt. The tap error moved by 0.33 mV at most and stayed within its limit at every cap. The 10 ps runs took 29 to 32 CPU-minutes each on a quiet machine, about twice the 35 ps runs.
+
+   ``make package`` with the 35 ps cap then ran both benches at all five corners on the extracted slices and regenerated the Package record. With that cap ``package`` met both tap rows at every corner, with 4.51 mV of tap error at ss_cold and 2.21 mV of ripple at ff_hot at worst and no missing code. ``package_kelvin`` gave 4.98 mV of tap error and 3.93 mV of ripple at ff_hot at worst, also with no missing code. The ten runs took 144 CPU-minutes, three at a time and partly beside other simulations:
+
+   ==============  =====  =======  ======  =======  ======
+   Bench           tt     ss_cold  ss_hot  ff_cold  ff_hot
+   ==============  =====  =======  ======  =======  ======
+   package         13.8   14.9     13.5    16.6     12.4
+   package_kelvin  14.4   14.4     12.9    17.6     13.7
+   ==============  =====  =======  ======  =======  ======
+
+   The figures are CPU-minutes of each ngspice run.
+
 Stretch benches
 ---------------
 
