@@ -95,7 +95,7 @@ Every figure in the table below comes from the clean-clone run of ``.ci/run`` wh
 
 .. include:: characteristics.rst
 
-The rows hold nominal devices except those that name mismatch samples. With mismatch, the ramp at tt over 10 samples (``make mismatch-ramp``, recorded in the Mismatch ramp record, schematic comparators) gives DNL between 0.125 and 0.312 LSB and INL between 0.131 and 0.318 LSB, and a transition-level sigma of 3.31 mV, against 3.43 mV of comparator offset sigma in the offset bench of the same run. In the CI run, on the extracted slices, the sndr bench's block simulations drew 15 offsets in each of its 10 samples, with a sigma between 1.79 and 3.23 mV per sample and 2.60 mV over all 150 offsets (mean 2.35 mV), against 3.03 mV (mean 2.49 mV) for the offset bench's 30 samples. On the schematic comparators the two were paired seed by seed: the first comparator of the sndr bench gets the same mismatch draw as the offset bench's comparator, the two offsets agreed within 0.17 mV over seeds 1 to 20, and the 300 model offsets of those 20 samples had a sigma of 3.03 mV (``signoff sim signoff/littap.toml sndr --corner tt --samples 20`` beside ``signoff sim signoff/littap.toml offset --corner tt --samples 30``, recorded in the design notes). The lower figure of 150 offsets is therefore the sampling of a 30-sample figure, whose standard error is about 13%, and not a bias of the model's offsets. The pairing was not repeated on the extracted slices.
+The rows hold nominal devices except those that name mismatch samples. With mismatch, the ramp at tt over 10 samples (``make mismatch-ramp``, recorded in the Mismatch ramp record, schematic comparators) gives DNL between 0.125 and 0.312 LSB and INL between 0.131 and 0.318 LSB, and a transition-level sigma of 3.31 mV, against 3.43 mV of comparator offset sigma in the offset bench of the same run. In the CI run, on the extracted slices, the sndr bench's block simulations drew 15 offsets in each of its 10 samples, with a sigma between 1.77 and 3.24 mV per sample and 2.61 mV over all 150 offsets (mean 2.47 mV), each offset decided on the first clock edge after the operating point, against 3.03 mV (mean 2.49 mV) for the offset bench's 30 samples. On the schematic comparators the two were paired seed by seed: the first comparator of the sndr bench gets the same mismatch draw as the offset bench's comparator, the two offsets agreed within 0.17 mV over seeds 1 to 20, and the 300 model offsets of those 20 samples had a sigma of 3.03 mV (``signoff sim signoff/littap.toml sndr --corner tt --samples 20`` beside ``signoff sim signoff/littap.toml offset --corner tt --samples 30``, recorded in the design notes). The lower figure of 150 offsets is therefore the sampling of a 30-sample figure, whose standard error is about 13%, and not a bias of the model's offsets. The pairing was not repeated on the extracted slices.
 
 .. figure:: dnl_inl.png
    :width: 70%

@@ -367,6 +367,11 @@ Converter benches over the CI time
 CI time with the drawn slices
    The clean-clone CI run on the extracted slices took 165 CPU-minutes and 27.1 minutes of wall time on 8 cores, against 145 CPU-minutes and 22.2 minutes before the slices were drawn. ``convert`` at tt took 205 s with the extracted slices against 168 s with the schematic comparators, and 203 s with the extracted slices but without the macro's decoupling, so the cost is the slices' devices and capacitors (59 devices a slice where the schematic has 42, because each finger of the tail and the input pair is a device of its own) and not the decoupling (scratch runs of ``signoff sim signoff/littap.toml convert --corner tt`` in copies of the project). The comparator-area fault's 10 ``sndr`` samples run two at a time after the rows, which takes 6.4 minutes of the wall time. A 200 ps maximum step in the delay search of the model (``model_delays.spice``, against 50 ps) saved 28% of that deck's time, but moved the delays of one sample by up to 7 ps, so it was not taken. A later clean-clone run of the final commit, with nothing else running, gave the same figures in 193 CPU-minutes and 31.7 minutes, and a first one, made while other simulations shared the machine, took 210 CPU-minutes and 36.2 minutes. The CI time stays in ``signoff/pending``.
 
+CI time on a two-core machine
+   CI's run is cut off after 120 minutes and may get two cores on a machine about twice as slow as this one, so ``.ci/run`` is held to 120 CPU-minutes here. Three clean-clone runs were made on this machine. The first, with ``sine`` and ``convert`` on the encoder RTL, the ``power`` bench, the model's block simulations on the first clock edge and the shorter ramp, took 145.6 CPU-minutes and 32.9 minutes beside three other simulations. ``ramp`` alone took 42.1 CPU-minutes in it, and the committed deck before the shorter span took 7.1 minutes at tt in a scratch run, against the 4.7 minutes that the previous record gave for it. The second run added the DOUT flip-flops left off the RTL benches, the third decision in ``agreement`` and ``sine300`` on 64 samples, and took 115.3 CPU-minutes and 24.9 minutes, again beside three other simulations. The third, on the final benches with nothing else running, took 110.4 CPU-minutes and 17.8 minutes with the same figures in ``values.csv``. The README gives each bench's share.
+
+   Every converter clock cycle costs 1.5 to 1.9 s of CPU, with about 60 time points, 4.2 Newton iterations a point and about 80% of the time in device evaluation of the 1,147 transistors, 795 of them in the 15 extracted slices (a 60 ns scratch cut of ``convert`` at tt with ngspice's ``rusage``). The method and tolerances stay, since ``method=trap`` took 22% less time but had stopped at the slow corners before, and device bypass moved the figures (Device bypass tried). The budget is met, and the aim of 100 CPU-minutes is not and stays in ``signoff/pending``. Below it, the next levers change the benches' records rather than their cost: fewer measured samples in ``sine`` or ``bypass``, or ``ramp`` at half an LSB beyond the outer transitions.
+
 Ripple read from a 50 ps kick
    The ladder-side ripple of ``sine`` peaks about 0.45 ns after each falling clock edge, in a kick about 50 ps wide, and the script reads the peak from the points that ngspice writes. Any change of the step pattern therefore moves the figure. Over 52 to 100 ns at tt (scratch runs of ``sine`` cut to 100 ns) the peak read 0.510 mV with the 40 ps cap, 0.503 mV with 50 ps, 0.487 mV with 100 and 200 ps, and 0.527 mV with 10 ps. The tap error at the decisions in the same window read 1.509, 1.533, 1.518, 1.520 and 1.540 mV. The 40 ps cap itself thus reads the ripple about 0.02 mV low and the tap error about 0.03 mV low. A 50 ps cap saved nothing (83 s against 81 s for the 100 ns), and from 100 ps up the whole ``sine`` read the ripple 0.020 to 0.022 mV lower, so ``sine`` kept the 40 ps cap until the comparators were drawn. ``option trtol=1`` with a 200 ps cap read 0.529 mV and 1.535 mV, but took 136 s.
 

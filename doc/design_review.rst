@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through three reviews before design work and a second review later, each made from the specification and the plan alone, by hand calculation and with no simulation. Rows 1 to 9 are the first reviews' findings and row 10 is the second review's. Rows 11 to 17 come from a review of the first landed circuit, which read its netlists and benches and made short scratch runs of copies of them. Rows 18 to 25 come from a review of the drawn core and the model, made the same way, and rows 26 and 27 from a review of the plan for the drawn comparator, made by hand calculation alone. The table keeps the failing case, its severity, the fix taken into the plan or the design (or the reason for none) and the bench, row or test that covers it. Every covering part is built, and a row that still misses is listed in ``signoff/pending``.
+The plan went through three reviews before design work and a second review later, each made from the specification and the plan alone, by hand calculation and with no simulation. Rows 1 to 9 are the first reviews' findings and row 10 is the second review's. Rows 11 to 17 come from a review of the first landed circuit, which read its netlists and benches and made short scratch runs of copies of them. Rows 18 to 25 come from a review of the drawn core and the model, made the same way, and rows 26 and 27 from a review of the plan for the drawn comparator, made by hand calculation alone. Rows 28 and 29 come from a review of the drawn comparator slice, made from a clean-clone CI run and scratch runs of copies of the benches. The table keeps the failing case, its severity, the fix taken into the plan or the design (or the reason for none) and the bench, row or test that covers it. Every covering part is built, and a row that still misses is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -110,8 +110,8 @@ The plan went through three reviews before design work and a second review later
    * - 20
      - The datasheet promised about half a cycle of setup margin on DOUT, where sign-off showed 0.108 ns at the slow Liberty corner.
      - documentation
-     - The datasheet gives the DOUT setup and hold slack at each Liberty corner from the flow, and the setup and hold margins at the bench's output flip-flops from ``convert`` at ss_cold (1.095 ns and 2.803 ns in the CI run, kit-cell encoder, extracted slices).
-     - ``flow`` (``setup_slack_ns``, per-corner DOUT slack in its log); ``convert`` (``dout_setup_ns``, ``dout_hold_ns``); the datasheet's timing table
+     - The datasheet gives the DOUT setup and hold slack at each Liberty corner from the flow, and the setup and hold margins at the bench's output flip-flops at ss_cold (1.095 ns and 2.803 ns, kit-cell encoder, extracted slices), from ``convert`` in CI at first and from ``convert_cells`` (``make convert-cells``, outside CI) since ``convert`` runs the encoder as its RTL.
+     - ``flow`` (``setup_slack_ns``, per-corner DOUT slack in its log); ``convert_cells`` (``dout_setup_ns``, ``dout_hold_ns``); the datasheet's timing table
    * - 21
      - The output common-mode row said that it binds at the lower input, but at ss_hot it binds at 1.5 V (1.2030 V against 1.2228 V at 0.9 V), because the tail current rises with the input.
      - documentation
@@ -147,3 +147,13 @@ The plan went through three reviews before design work and a second review later
      - serious (for the aim)
      - As for row 23. The extracted slices cost about 22% more a time point in ``convert``. The wake-up record is left to a block bench of the power-down mode, which is not built yet.
      - The README's run-time table; the wall time of ``.ci/run`` on a clean clone
+   * - 28
+     - CI did not land on a slower or a two-core machine. On the review's machine a clean clone took 58.5 minutes and about 329 CPU-minutes and failed, with seven runs lost to time-outs set 1.4 to 2.2 times above the runs they guard, and 165 to 330 CPU-minutes is 83 to 165 minutes on two cores against CI's limit of 120.
+     - serious
+     - ``sine`` and ``convert`` run the encoder as its RTL, and power has its own bench at tt with the kit-cell encoder (``make convert-cells`` runs the kit-cell ``convert`` at five corners outside CI). The model's block simulations decide on the first clock edge with a coarser delay search, ``agreement`` reads the third decision, the RTL benches carry no DOUT flip-flops, ``ramp`` stops one LSB beyond the outer transitions and ``sine300`` takes 64 samples, with the stretch rows at three corners as the lock sets them. Every time-out is at least three times the slowest run of two clean-clone runs. The aim of 100 CPU-minutes is not met and is listed in ``signoff/pending``.
+     - The README's run-time table; the CPU time of ``.ci/run`` on a clean clone
+   * - 29
+     - ``make package`` on the extracted slices stopped with "Timestep too small" at ss_cold and ss_hot, reported at the reset source's branch.
+     - minor (bench)
+     - The stops fell on falling edges of the clock source where the time points had drifted 104 ulps short of the breakpoint by rounding, and the forced 5.5e-21 s step did not converge. The package decks take a 35 ps cap, which puts a computed step on every breakpoint, and the Package record is regenerated on the extracted slices at all five corners. The ladder-side ripple of that bench reads higher with finer steps (5.14 mV at ff_cold with 10 ps), which is listed in ``signoff/pending``.
+     - ``make package`` and the Package record; the design notes' table of steps

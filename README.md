@@ -26,14 +26,14 @@ All figures below come from one clean-clone run of `.ci/run` (`signoff run` on `
 |---|---|---|---|---|---|
 | Wrong codes, 16 mid-code levels after a power-up step of the references | convert | 0 | 0 | 0 | met |
 | Peak ripple at the ladder side of tap 8, 123.05 MHz full-scale sine | sine | 0.77 mV | 0.86 mV (ff_cold) | 5 mV | met |
-| Tap-8 error at the comparator side at each decision instant | sine | 3.91 mV | 3.91 mV (tt) | 5 mV | met |
+| Tap-8 error at the comparator side at each decision instant | sine | 3.94 mV | 3.94 mV (tt) | 5 mV | met |
 | Missing codes, 123.05 MHz full-scale sine | sine | 0 | 0 | 0 | met |
-| SNDR of the 128 transistor-level samples of that sine | sine | 25.69 dB | 25.51 dB (ss_cold) | 23 dB | met |
-| Power at 250 MS/s, ladder and bias current included | sine | 6.19 mW | tt only | 9 mW | met |
-| DNL, 16 samples per code | ramp | 0.062 LSB | 0.062 LSB | 0.5 LSB | met |
-| INL against the reference sources, no end-point correction | ramp | 0.131 LSB | 0.192 LSB (ff_hot) | 0.5 LSB | met |
-| SNDR of the model at 124.76 MHz, 1024 samples, 10 mismatch samples | sndr, model | 25.03 to 25.36 dB | tt only | 23 dB | met |
-| Model transition levels against the transistors | agreement, model | 0.024 LSB | 0.042 LSB (ff_hot) | 0.1 LSB | met |
+| SNDR of the 128 transistor-level samples of that sine | sine | 25.57 dB | 25.55 dB (ff_hot) | 23 dB | met |
+| Power at 250 MS/s, 117.19 MHz full-scale sine, ladder and bias current included | power | 6.18 mW | tt only | 9 mW | met |
+| DNL, 16 samples per code | ramp | 0.063 LSB | 0.063 LSB | 0.5 LSB | met |
+| INL against the reference sources, no end-point correction | ramp | 0.163 LSB | 0.163 LSB (tt) | 0.5 LSB | met |
+| SNDR of the model at 124.76 MHz, 1024 samples, 10 mismatch samples | sndr, model | 25.04 to 25.34 dB | tt only | 23 dB | met |
+| Model transition levels against the transistors | agreement, model | 0.024 LSB | 0.040 LSB (ff_hot) | 0.1 LSB | met |
 | Comparator offset sigma, 30 mismatch samples | offset | 3.03 mV | 3.36 mV (ff_hot), 2.99 mV (ss_hot) | 6 mV | met |
 | Offset sigma of the slice alone, 30 mismatch samples (comparator.toml) | offset | 3.03 mV | tt only | 6 mV | met |
 | Gate on-resistance at taps 1, 8 and 15 | gates | 7.97, 6.15, 4.59 kohm | 3.58 (tap 15, ff_cold) to 12.36 kohm (tap 1, ss_cold) | 2 to 20 kohm | met |
@@ -48,8 +48,8 @@ All figures below come from one clean-clone run of `.ci/run` (`signoff run` on `
 | Unknown outputs after reset (Icarus, RTL and kit cells) | logic | 0 | no corner | 0 | met |
 | Setup and hold slack of the routed encoder, 5% derate | flow | 0.108 ns (ss_n40C_1v60), 0.375 ns (ff_n40C_1v95) | Liberty corners | 0 | met |
 | Route and antenna violations of the routed encoder | flow | 0 and 0 | no corner | 0 | met |
-| Ladder-side ripple over that with the gates bypassed (stretch) | bypass | 0.163 | 0.190 (ff_cold) | 0.5 | met |
-| Missing codes at 300 MS/s (stretch) | sine300 | 0 | 0 | 0 | met |
+| Ladder-side ripple over that with the gates bypassed (stretch, tt, ss_hot and ff_cold) | bypass | 0.163 | 0.190 (ff_cold) | 0.5 | met |
+| Missing codes at 300 MS/s, 64 samples of a 145.31 MHz full-scale sine (stretch, tt, ss_hot and ff_cold) | sine300 | 0 | 0 | 0 | met |
 
 The gate and impedance rows are held in both configurations with the same figures. The drawn reference core is 412 by 26 um. The comparator slice is 24.84 by 76.4 um (1,898 um2), and its row of 15 is 372.6 by 76.4 um, which sits on the core's top edge with slice k over tap k. Both pass DRC in the PDK's KLayout deck and Magic's rules and match their schematics in LVS. The routed encoder has 69 cells on 858 um2 of cells in a 53.7 by 53.7 um die (`make flow`). The macro's decoupling (about 220 pF of kit MOS capacitors, 28,000 um2 of gate) is in the schematic and not drawn yet.
 
@@ -59,7 +59,7 @@ The four planted faults are caught: the gate-tie fault (the PMOS gates of the tr
 
 Outside CI, doc/package.rst gives the sine with every supply and ground pin through 1 nH and 0.5 ohm at the five corners, doc/crossings.rst every block bench and `convert` at the four crossing corners, and doc/mismatch_ramp.rst the ramp at tt over 10 mismatch samples. The crossings and mismatch records were made on schematic comparators, before the slice was drawn. The package record is a rerun of `make package` on the extracted slices, which met both tap rows at all five corners, with 4.51 mV of tap error at ss_cold and 2.21 mV of ladder-side ripple at ff_hot at worst, in ten runs of 144 CPU-minutes. The package decks take a 35 ps maximum step, because with 40 ps ngspice's time points fell behind the clock breakpoints by rounding until a forced step of 5.5e-21 s failed to converge at ss_cold and ss_hot. The ripple is the peak of a kick of about 20 ps and reads higher with finer steps: with 10 ps it read 5.14 mV at ff_cold, over its limit, which is listed in `signoff/pending`.
 
-The preamp gain row is still unmet and stands in `signoff/pending` with its three attempts as out-of-reach records. The list also holds the rail resistance extraction that `signoff` cannot make, the CI time, which is over its aim, and the package ripple read with a fine step.
+The preamp gain row is still unmet and stands in `signoff/pending` with its three attempts as out-of-reach records. The list also holds the rail resistance extraction that `signoff` cannot make, the CI time, which is within its budget of 120 CPU-minutes and over its aim of 100, and the package ripple read with a fine step.
 
 ## Ports
 
@@ -131,25 +131,24 @@ The tests of the measurement scripts:
 
 ## Run time
 
-Wall time of each run in the clean-clone CI run above, with one thread a run and up to eight runs at once on eight cores. Each run is single-threaded (the flow allows OpenROAD two), so its CPU time is about its wall time. Every converter bench simulates 15 extracted slices, which cost about 22% more a time point than the schematic comparators did in `convert` at tt (205 s against 168 s in scratch runs).
+CI is budgeted in CPU-minutes, because its run is cut off after 120 minutes and may get two cores on a machine up to about twice as slow as this one. The table gives each bench's CPU time in the clean-clone run above (the sum over its runs, sampled from the running processes every 3 s), its slowest run in wall time over that run and an earlier clean-clone run of the same benches made while three other simulations shared the eight cores, and its time-out, which is at least three times that slowest run. Each ngspice run is single-threaded, and the flow allows OpenROAD two threads.
 
-| Bench | Simulated time, maximum step | tt | Slowest corner | All runs |
-|---|---|---|---|---|
-| sine | 572 ns, 200 ps | 7.3 min | 12.9 min (ff_cold) | 40.6 min |
-| ramp (encoder RTL) | 1,152 ns, 2 ns | 4.7 min | 6.6 min (ff_cold) | 27.3 min |
-| convert | 292 ns, 2 ns | 3.3 min | 5.2 min (ff_cold) | 17.8 min |
-| sine300 (encoder RTL) | 480 ns, 2 ns | 3.7 min | 3.8 min (ss_cold) | 17.6 min |
-| sndr (block simulations and the model's sine) | | under 1.7 min a sample | | 10 samples, 15.2 min |
-| bypass (two analog cores) | 188 ns, 200 ps | 2.7 min | 2.9 min (ff_cold) | 12.9 min |
-| agreement (block simulations and 15 parallel searches) | 21.5 ns a search step, 200 ps | 2.4 min | 2.6 min (ss_hot) | 12.3 min |
-| offset | 11 steps of 5.6 ns, each sample | under 4 s a sample | | 90 samples, 3.8 min |
-| flow (OpenROAD, sky130hd) | | 58 s | | 1.0 min |
-| logic (Verilator and Icarus) | | 19 s | | 0.3 min |
-| gates, preamp, bias | DC and AC | about 1 s | | 15 runs, 10 s |
-| comparator-area fault (sndr, 10 samples) | | | | 12.1 min of runs, two at a time |
-| gate-tie fault (convert at tt) | | 2.8 min | | |
-| encoder fault (logic) | | 17 s | | |
-| comparator configuration (DRC, LVS and extraction of the slice and the row, offset over 30 samples) | | | | about 1.5 min, 1.4 min of it offset |
-| refcore configuration (DRC, LVS, extraction, gates) | | | | about 25 s |
+| Bench | Simulated time, maximum step | Runs | CPU | Slowest run | Time-out |
+|---|---|---|---|---|---|
+| ramp (encoder RTL) | 1,084 ns, 2 ns | 5 | 33.6 min | 12.9 min (7.2 min in the run above) | 45 min |
+| sine (encoder RTL) | 572 ns, 200 ps | 5 | 20.2 min | 7.2 min | 32 min |
+| convert (encoder RTL) | 292 ns, 2 ns | 5 | 8.9 min | 3.7 min | 16 min |
+| agreement (block simulations and 15 parallel searches) | 13.5 ns a search step, 200 ps | 5 | 8.7 min | 3.1 min | 12 min |
+| bypass (two analog cores) | 188 ns, 200 ps | 3 | 8.1 min | 3.7 min | 12 min |
+| sine300 (encoder RTL) | 270 ns, 2 ns | 3 | 6.1 min | 3.9 min | 15 min |
+| sndr (block simulations and the model's sine) | 2.8 ns a search step | 10 samples | 5.3 min | 1.0 min | 6 min |
+| power (kit-cell encoder) | 170 ns, 200 ps | 1 | 2.3 min | 2.6 min | 12 min |
+| offset (littap.toml and comparator.toml) | 11 steps of 5.6 ns | 120 samples | about 3.6 min of wall time | 0.1 min | 10 min |
+| flow (OpenROAD, sky130hd) | | 1 | at most 1.6 min (0.8 min of wall time on two threads) | 1.1 min | 10 min |
+| logic (Verilator and Icarus) | | 1 | 0.3 min | 0.4 min | 5 min |
+| gates, preamp, bias | DC and AC | 20 | under 0.2 min | under 0.1 min | 10 min |
+| comparator-area fault (sndr, 10 samples, two at a time) | | 10 | 5.3 min | 0.7 min | 6 min |
+| gate-tie fault (convert at tt) | | 1 | 1.6 min | 1.6 min | 16 min |
+| encoder fault (logic) | | 1 | 0.3 min | 0.3 min | 5 min |
 
-The whole `.ci/run` took 27.1 minutes of wall time and 165 CPU-minutes, of which the littap faults took 6.4 minutes and its rows about 18 minutes. A second clean-clone run of the same netlists on the final commit, with nothing else running, gave the same figures in 31.7 minutes and 193 CPU-minutes, and an earlier one, made while other simulations shared the machine, took 36.2 minutes and 210 CPU-minutes. The run time thus varies by about a sixth on this machine, and the CI time misses its aim of 30 minutes with margin and about 160 CPU-minutes, so it stays in `signoff/pending`. The encoder is 57 kit cells, which ramp and sine300 replace by its RTL.
+The whole `.ci/run` took 110.4 CPU-minutes (user and system time of every process it started) and 17.8 minutes of wall time on eight cores with nothing else running, ending SIGNOFF PASS for `signoff/comparator.toml` and `signoff/refcore.toml` and SIGNOFF OPEN for `signoff/littap.toml`. The earlier run of the same benches, beside three other simulations, took 115.3 CPU-minutes and 24.9 minutes with the same figures. The rest of the CPU time goes to the builds, `make test`, the layouts' extraction, DRC and LVS, and the post scripts. The run is within the budget of 120 CPU-minutes and over the aim of 100, which stays in `signoff/pending`. The ramp is the largest part, because its 16 samples a code at every corner take 272 clock cycles of the whole converter, and every clock cycle of the converter costs about 1.5 to 1.9 s of CPU with the 15 extracted slices. The design notes give the levers taken and the ones tried and not taken (CI time on a two-core machine).
