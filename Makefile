@@ -100,9 +100,10 @@ logic: encoder
 	mkdir -p build/logic
 	SIGNOFF_DIR=build/logic tclsh scripts/logic.tcl
 
-# every configuration; SIGNOFF OPEN passes, SIGNOFF FAIL stops the build
+# every configuration, each run even after another has failed; SIGNOFF OPEN passes, and any
+# SIGNOFF FAIL fails the target once all have run
 signoff: bench
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # outside CI: block benches and convert at the crossings of the corner ranges
 CROSSINGS := ff_hot_1v62,ss_cold_1v98,ff_cold_rchigh,ss_hot_rclow

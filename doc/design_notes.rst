@@ -384,6 +384,19 @@ Encoder RTL without a timescale
 Encoder as RTL in sine and convert
    ``sine`` and ``convert`` run the encoder as its RTL through d_cosim with its pin loads, as ``ramp`` and ``sine300`` do. The kit-cell encoder runs in the ``power`` bench at tt and in ``convert_cells`` at the five corners (``make convert-cells``, outside CI). At tt ``sine`` took 4.0 minutes and read 0.769 mV of ladder ripple, 3.950 mV of tap error, no missing code and 25.62 dB, against 0.77 mV, 3.91 mV, no missing code and 25.69 dB with kit cells in the previous CI run (``signoff sim signoff/littap.toml sine --corner tt``, extracted core and slices, on a machine shared with other runs). ``convert`` at tt took 2.5 minutes with no wrong code, and the gate-tie fault still gave 30 wrong codes in it. The RTL's DOUT edges come from its bridges at a fixed delay, so ``scripts/convert.tcl`` prints DOUT's setup and hold at the load flip-flops only for ``convert_cells`` (argument ``margins``).
 
+   Both versions were then run side by side at tt and ff_cold on the final decks, four runs at once on an otherwise idle machine: ``signoff sim signoff/littap.toml sine --corner tt,ff_cold -j 2`` in one clean clone of the project as committed and in another whose ``tb/sine.spice`` placed the kit-cell encoder and the bench's DOUT flip-flops in place of the pins and the RTL (extracted core and slices).
+
+   ============ ================ ============ ============== ============= ========== ==========
+   Corner       Encoder          Ripple       Tap-8 error    Missing codes SNDR       Wall time
+   ============ ================ ============ ============== ============= ========== ==========
+   tt           RTL              0.770 mV     3.940 mV       0             25.57 dB   5.2 min
+   tt           kit cells        0.772 mV     3.909 mV       0             25.69 dB   9.9 min
+   ff_cold      RTL              0.865 mV     3.589 mV       0             25.58 dB   5.6 min
+   ff_cold      kit cells        0.863 mV     3.539 mV       0             25.68 dB   15.8 min
+   ============ ================ ============ ============== ============= ========== ==========
+
+   Ripple differs by 0.002 mV at both corners and the tap error by 0.031 mV at tt and 0.050 mV at ff_cold, within 0.1 mV, and neither version misses a code, so ``sine`` keeps the RTL.
+
 Power on its own bench
    ``power`` (``tb/power.spice``) runs the macro with the kit-cell encoder on a full-scale sine of 15 cycles in 32 samples (117.19 MHz), so that every comparator and encoder flip-flop toggles in the window. ``scripts/power.tcl`` averages the VDDA, VDDD and VREFP power over the 32 decisions after 8 settling ones, as a buffer on the same supply would draw it. At tt it read 6.18 mW in 2.7 minutes (``signoff sim signoff/littap.toml power --corner tt``), against 6.19 mW over the 128 samples of the kit-cell ``sine`` in the previous CI run.
 

@@ -111,7 +111,7 @@ The tests of the measurement scripts:
 
     make test
 
-`.ci/run` installs the packages, builds the encoder netlist, its RTL for d_cosim and the layout, runs the tests and the sign-off, and prints `signoff/pending`. Other targets:
+`.ci/run` installs the packages, builds the encoder netlist, its RTL for d_cosim and the layout, runs the tests and the sign-off, and prints `signoff/pending`. The sign-off runs every configuration even when the tests or another configuration have failed, and `.ci/run` fails at the end if any of them did. Other targets:
 
 | Target | Does |
 |---|---|
