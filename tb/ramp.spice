@@ -6,6 +6,9 @@ littap ramp: 0.9 V to 1.5 V at 16 samples per code, encoder as RTL
 .include encoder_pins.spice
 .include encoder_cosim.spice
 .param clock_start=20n
+* The rows of this bench read codes alone, so it runs at a relative tolerance of 2e-3 in place of
+* 1e-3 (design notes, Codes at a looser tolerance).
+.option reltol=2e-3
 
 xdut VIN VREFP VREFN IBIAS CLK RST_N CLKD RSTD THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8
 + THERM9 THERM10 THERM11 THERM12 THERM13 THERM14 THERM15 VDDA VDDD VSSA VSS core

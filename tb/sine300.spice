@@ -5,6 +5,9 @@ littap sine300: full-scale 145.31 MHz input, 8 settling and 64 measured samples 
 .include encoder_pins.spice
 .include encoder_cosim.spice
 .param clock_start=20n clock_period={10n / 3}
+* The rows of this bench read codes alone, so it runs at a relative tolerance of 2e-3 in place of
+* 1e-3 (design notes, Codes at a looser tolerance).
+.option reltol=2e-3
 
 * clock and reset through kit buffers, at 300 MS/s
 vclk clk_source 0 pulse(0 {vdd} {clock_start} 100p 100p {clock_period / 2 - 100p} {clock_period})
