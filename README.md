@@ -18,7 +18,7 @@ Fifteen comparators see the same near-Nyquist input, so their kickback and feedt
 
 ## Results
 
-All figures below come from one clean-clone run of `.ci/run` (`signoff run` on `signoff/comparator.toml`, `signoff/littap.toml` and `signoff/refcore.toml`, ngspice with the gear method and KLU). The converter benches simulate the reference core and the 15 comparator slices as extracted from their layouts (capacitance only), with the schematic bias, clock driver and decoupling, and `signoff` labels those rows "on the schematic" even so. `gates` simulates the extracted core with schematic preamps as its load, in both configurations. `offset` and the preamp's gain, bandwidth and output common mode are taken on the extracted slice, and the tail margin on a schematic copy of the preamp beside it. `bias` is a schematic bench that carries the drawn metal4 rail bus as kit resistors. `sine`, `convert`, `ramp` and `sine300` run the encoder as its RTL through d_cosim with its pin capacitance, and `power` runs it as kit-cell transistors. Outside CI, `make convert-cells` runs `convert`'s input with the kit-cell encoder at the five corners, for its codes and DOUT's timing at the bench's load flip-flops. `agreement` and `sndr` rest on the real-number model, whose parameters come from block simulations at the bench's corner on the same netlists, the extracted slices among them. The typical corner is tt, 1.80 V, 27 C, and the worst is taken over the five corners of `signoff/corners.toml` (tt, ss_cold, ss_hot, ff_cold, ff_hot). A single bench at tt is `make bench` (once, for the encoder netlist, its RTL for d_cosim, the drawn layouts and the model) followed by `signoff sim signoff/littap.toml BENCH --corner tt`. doc/datasheet.rst gives every row with its least, typical and greatest figure.
+All figures below come from one clean-clone run of `.ci/run` on commit b4080d8 (`signoff run` on `signoff/comparator.toml`, `signoff/littap.toml` and `signoff/refcore.toml`, ngspice with the gear method and KLU). The converter benches simulate the reference core and the 15 comparator slices as extracted from their layouts (capacitance only), with the schematic bias, clock driver and decoupling, and `signoff` labels those rows "on the schematic" even so. `gates` simulates the extracted core with schematic preamps as its load, in both configurations. `offset` and the preamp's gain, bandwidth and output common mode are taken on the extracted slice, and the tail margin on a schematic copy of the preamp beside it. `bias` is a schematic bench that carries the drawn metal4 rail bus as kit resistors. `sine`, `convert`, `ramp` and `sine300` run the encoder as its RTL through d_cosim with its pin capacitance, and `power` runs it as kit-cell transistors. Outside CI, `make convert-cells` runs `convert`'s input with the kit-cell encoder at the five corners, for its codes and DOUT's timing at the bench's load flip-flops. `agreement` and `sndr` rest on the real-number model, whose parameters come from block simulations at the bench's corner on the same netlists, the extracted slices among them. The typical corner is tt, 1.80 V, 27 C, and the worst is taken over the five corners of `signoff/corners.toml` (tt, ss_cold, ss_hot, ff_cold, ff_hot). A single bench at tt is `make bench` (once, for the encoder netlist, its RTL for d_cosim, the drawn layouts and the model) followed by `signoff sim signoff/littap.toml BENCH --corner tt`. doc/datasheet.rst gives every row with its least, typical and greatest figure.
 
 `sine` and `bypass` take a 200 ps maximum time step. It reads the ladder-side ripple peak, a kick about 50 ps wide, about 0.02 mV lower than a 40 ps step does (design notes, Ripple read from a 50 ps kick).
 
@@ -131,24 +131,24 @@ The tests of the measurement scripts:
 
 ## Run time
 
-CI is budgeted in CPU-minutes, because its run is cut off after 120 minutes and may get two cores on a machine up to about twice as slow as this one. The table gives each bench's CPU time in the clean-clone run above (the sum over its runs, sampled from the running processes every 3 s), its slowest run in wall time over that run and an earlier clean-clone run of the same benches made while three other simulations shared the eight cores, and its time-out, which is at least three times that slowest run. Each ngspice run is single-threaded, and the flow allows OpenROAD two threads.
+CI is budgeted in CPU-minutes, because its run is cut off after 120 minutes and may get two cores on a machine up to about twice as slow as this one. The table gives each bench's CPU time in the clean-clone run below (the sum over its runs, sampled from the running processes every 3 s), its slowest run in wall time over that run and three earlier clean-clone runs of the same benches, one of them made while three other simulations shared the eight cores, and its time-out, which is at least three times that slowest run. Each ngspice run is single-threaded, and the flow allows OpenROAD two threads.
 
 | Bench | Simulated time, maximum step | Runs | CPU | Slowest run | Time-out |
 |---|---|---|---|---|---|
-| ramp (encoder RTL) | 1,084 ns, 2 ns | 5 | 33.6 min | 12.9 min (7.2 min in the run above) | 45 min |
-| sine (encoder RTL) | 572 ns, 200 ps | 5 | 20.2 min | 7.2 min | 32 min |
-| convert (encoder RTL) | 292 ns, 2 ns | 5 | 8.9 min | 3.7 min | 16 min |
-| agreement (block simulations and 15 parallel searches) | 13.5 ns a search step, 200 ps | 5 | 8.7 min | 3.1 min | 12 min |
-| bypass (two analog cores) | 188 ns, 200 ps | 3 | 8.1 min | 3.7 min | 12 min |
-| sine300 (encoder RTL) | 270 ns, 2 ns | 3 | 6.1 min | 3.9 min | 15 min |
-| sndr (block simulations and the model's sine) | 2.8 ns a search step | 10 samples | 5.3 min | 1.0 min | 6 min |
-| power (kit-cell encoder) | 170 ns, 200 ps | 1 | 2.3 min | 2.6 min | 12 min |
-| offset (littap.toml and comparator.toml) | 11 steps of 5.6 ns | 120 samples | about 3.6 min of wall time | 0.1 min | 10 min |
-| flow (OpenROAD, sky130hd) | | 1 | at most 1.6 min (0.8 min of wall time on two threads) | 1.1 min | 10 min |
+| ramp (encoder RTL, reltol 2e-3) | 1,084 ns, 2 ns | 5 | 28.9 min | 12.9 min (6.3 min of CPU in the run below) | 45 min |
+| sine (encoder RTL) | 572 ns, 200 ps | 5 | 19.2 min | 7.2 min | 32 min |
+| convert (encoder RTL, reltol 2e-3) | 292 ns, 2 ns | 5 | 7.7 min | 3.7 min | 16 min |
+| agreement (block simulations and 15 parallel searches) | 13.5 ns a search step, 200 ps | 5 | 8.5 min | 3.1 min | 12 min |
+| bypass (two analog cores) | 188 ns, 200 ps | 3 | 8.5 min | 3.7 min | 12 min |
+| sine300 (encoder RTL, reltol 2e-3) | 270 ns, 2 ns | 3 | 4.8 min | 3.9 min | 15 min |
+| sndr (block simulations and the model's sine) | 2.8 ns a search step | 10 samples | 7.3 min | 1.0 min | 6 min |
+| power (kit-cell encoder) | 170 ns, 200 ps | 1 | 2.8 min | 2.9 min | 12 min |
+| offset (littap.toml and comparator.toml) | 11 steps of 5.6 ns | 120 samples | at least 0.8 min (runs of under 3 s each, which the sampling misses in part) | 0.1 min | 10 min |
+| flow (OpenROAD, sky130hd) | | 1 | at most 1.6 min (0.9 min of wall time on two threads) | 1.1 min | 10 min |
 | logic (Verilator and Icarus) | | 1 | 0.3 min | 0.4 min | 5 min |
 | gates, preamp, bias | DC and AC | 20 | under 0.2 min | under 0.1 min | 10 min |
-| comparator-area fault (sndr, 10 samples, two at a time) | | 10 | 5.3 min | 0.7 min | 6 min |
-| gate-tie fault (convert at tt) | | 1 | 1.6 min | 1.6 min | 16 min |
+| comparator-area fault (sndr, 10 samples, two at a time) | | 10 | 4.2 min | 0.7 min | 6 min |
+| gate-tie fault (convert at tt) | | 1 | 1.3 min | 1.6 min | 16 min |
 | encoder fault (logic) | | 1 | 0.3 min | 0.3 min | 5 min |
 
-The whole `.ci/run` took 110.4 CPU-minutes (user and system time of every process it started) and 17.8 minutes of wall time on eight cores with nothing else running, ending SIGNOFF PASS for `signoff/comparator.toml` and `signoff/refcore.toml` and SIGNOFF OPEN for `signoff/littap.toml`. The earlier run of the same benches, beside three other simulations, took 115.3 CPU-minutes and 24.9 minutes with the same figures. The rest of the CPU time goes to the builds, `make test`, the layouts' extraction, DRC and LVS, and the post scripts. The run is within the budget of 120 CPU-minutes and over the aim of 100, which stays in `signoff/pending`. The ramp is the largest part, because its 16 samples a code at every corner take 272 clock cycles of the whole converter, and every clock cycle of the converter costs about 1.5 to 1.9 s of CPU with the 15 extracted slices. The design notes give the levers taken and the ones tried and not taken (CI time on a two-core machine).
+The whole `.ci/run` in a clean-clone run of commit b4080d8 took 104.8 CPU-minutes (user and system time of every process it started) and 17.3 minutes of wall time on eight cores with nothing else running, ending SIGNOFF PASS for `signoff/comparator.toml` and `signoff/refcore.toml` and SIGNOFF OPEN for `signoff/littap.toml`, with all four faults caught. Two clean-clone runs of the benches before the codes-only benches took their looser tolerance, with identical figures, took 110.4 and 120.9 CPU-minutes (17.8 and 19.7 minutes), so the same benches vary by about a tenth from run to run on this machine, and the second of those runs was 0.9 CPU-minutes over the budget. The rest of the CPU time goes to the builds, `make test`, the layouts' extraction, DRC and LVS, the post scripts and the short offset runs. The run is within the budget of 120 CPU-minutes and over the aim of 100, which stays in `signoff/pending`. The specification's 30-minute aim is met on eight cores only. On two cores the same work takes at least 52 minutes on this machine and about 120 minutes on a machine 2.3 times slower, at CI's cut-off. The ramp is the largest part, because its 16 samples a code at every corner take 272 clock cycles of the whole converter, and every clock cycle of the converter costs about 1.2 to 1.9 s of CPU with the 15 extracted slices. The design notes give the levers taken and the ones tried and not taken (CI time on a two-core machine, Codes at a looser tolerance).
