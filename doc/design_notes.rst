@@ -418,7 +418,7 @@ Ramp span
    ``ramp`` runs from 0.9 V to 1.5 V, one LSB beyond the outer transition levels at each end, in place of 0.88 V to 1.52 V. It keeps 16 samples a code (256 measured samples) and stops at 1,084 ns in place of 1,152 ns. At tt both decks gave a DNL of 0.0625 LSB, and the INL read 0.163 LSB against 0.131 LSB, both at transition 1 (``signoff sim signoff/littap.toml ramp --corner tt`` on each deck, 6.3 and 7.1 minutes). Each transition is read on the ramp's grid of 1/16 LSB, and the new start moved that grid by 0.53 of a sample, so every level moved by about half a sample (1.2 mV).
 
 Codes at a looser tolerance
-   ``ramp``, ``convert`` and ``sine300`` read codes alone, and they run at a relative tolerance of 2e-3 in place of ngspice's 1e-3. In a 200 ns cut of the ramp deck of a clean-clone CI run at tt (scratch runs with ngspice's ``rusage``), the transient took 2,685 time points and 12,128 iterations in 66 s, against 3,407, 14,850 and 83 s at 1e-3. An absolute current tolerance of 1e-10 in place of 1e-12 changed nothing (81.6 s). The whole benches were then run in a clean clone with the change (``signoff sim signoff/littap.toml ramp convert`` at the five corners with six runs at once and ``sine300`` at tt, ss_hot and ff_cold beside them). The five ramps took 1,981 s of wall time in all against 2,227 s in the clean-clone CI run before the change, the five converts 521 s against 656 s, and the three sine300 runs 374 s against 377 s. ``convert`` had no code error and ``sine300`` no missing code at any corner. DNL stayed at 0.0625 LSB at every corner and INL moved by at most 1.2e-4 LSB (0.16298 against 0.16286 LSB at tt). Of the 15 transition levels at each corner, four moved by one ramp step of 2.34 mV (1/16 LSB), where a decision lay within the simulation's error of its threshold: transition 10 at tt, 6 and 13 at ff_cold and 7 at ff_hot. The rest moved by under 0.01 mV. The benches with analog figures (``sine``, ``bypass``, ``power``, the block benches and the model's block simulations) keep the default tolerance. The clean-clone CI run before the change took 120.9 CPU-minutes with the same figures as the 110.4 of the run before it, with ramp, sine, convert, agreement and sndr 5 to 28% slower each, and the clean-clone run after the change took 104.8 CPU-minutes (README, Run time).
+   ``ramp``, ``convert`` and ``sine300`` read codes alone, and they run at a relative tolerance of 2e-3 in place of ngspice's 1e-3. In a 200 ns cut of the ramp deck of a clean-clone CI run at tt (scratch runs with ngspice's ``rusage``, extracted core and slices), the transient took 2,685 time points and 12,128 iterations in 66 s, against 3,407, 14,850 and 83 s at 1e-3. An absolute current tolerance of 1e-10 in place of 1e-12 changed nothing (81.6 s). The whole benches were then run in a clean clone with the change (``signoff sim signoff/littap.toml ramp convert`` at the five corners with six runs at once and ``sine300`` at tt, ss_hot and ff_cold beside them). The five ramps took 1,981 s of wall time in all against 2,227 s in the clean-clone CI run before the change, the five converts 521 s against 656 s, and the three sine300 runs 374 s against 377 s. ``convert`` had no code error and ``sine300`` no missing code at any corner. DNL stayed at 0.0625 LSB at every corner and INL moved by at most 1.2e-4 LSB (0.16298 against 0.16286 LSB at tt). Of the 15 transition levels at each corner, four moved by one ramp step of 2.34 mV (1/16 LSB), where a decision lay within the simulation's error of its threshold: transition 10 at tt, 6 and 13 at ff_cold and 7 at ff_hot. The rest moved by under 0.01 mV. The benches with analog figures (``sine``, ``bypass``, ``power``, the block benches and the model's block simulations) keep the default tolerance. The clean-clone CI run before the change took 120.9 CPU-minutes with the same figures as the 110.4 of the run before it, with ramp, sine, convert, agreement and sndr 5 to 28% slower each, and the clean-clone run after the change took 104.8 CPU-minutes (README, Run time).
 
 Layout
 ------
