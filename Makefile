@@ -87,6 +87,7 @@ test: model
 	tclsh tests/measure.test
 	tclsh tests/datasheet.test
 	tclsh tests/model.test
+	tclsh tests/package_record.test
 
 sine: bench
 	signoff sim signoff/littap.toml sine --corner tt
@@ -120,16 +121,16 @@ mismatch-ramp: encoder cosim layout
 		status=$$?; cat build/mismatch.log; exit $$status
 	tclsh scripts/mismatch_record.tcl build/mismatch 10 doc/mismatch_ramp.rst
 
-# outside CI: the sine through bond wires at the five corners, references and input on the package
-# ground and then Kelvin-connected to VSSA
-PACKAGE_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+# outside CI: the sine through bond wires, references and input on the package ground and then
+# Kelvin-connected to VSSA, over the datasheet's range of pin routes at each row's corners
 PACKAGE_JOBS := 4
 
+# The record is written whether or not every row holds, and the target then fails on a miss.
 package: encoder cosim layout
 	mkdir -p build
-	signoff sim sweeps/package.toml package package_kelvin --corner $(PACKAGE_CORNERS) -j $(PACKAGE_JOBS) \
-		--out build/package > build/package.log 2>&1; status=$$?; cat build/package.log; exit $$status
-	tclsh scripts/package_record.tcl build/package doc/package.rst
+	signoff sim sweeps/package.toml package package_kelvin -j $(PACKAGE_JOBS) \
+		--out build/package > build/package.log 2>&1; status=$$?; cat build/package.log; \
+		tclsh scripts/package_record.tcl build/package doc/package.rst || exit 1; exit $$status
 
 # outside CI: convert with the kit-cell encoder at the five corners, for its codes and DOUT's
 # setup and hold at the bench's load flip-flops

@@ -113,4 +113,93 @@ xcy7 VSSA VDDD VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4
 xcy8 VSSA VDDD VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 xcy9 VSSA VDDD VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 
+* supply damping
+* The pin routes ring against the banks near the clock's harmonics, and VSSA carries the ring into
+* every tap. Each supply pair gets a capacitor larger than its bank through a resistor near the
+* loop impedance, so that the ring is damped and the banks keep their own path for the latch charge.
+xrdampd VDDD dampd sky130_fd_pr__res_generic_po w=16 l=1 $ 3 ohm; 2 to 4.5 ohm damp alike over 0.1 to 1 nH routes
+xdd1 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ 38 units, 150 pF, above the 99 pF bank
+xdd2 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd3 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd4 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd5 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd6 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd7 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd8 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd9 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd10 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd11 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd12 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd13 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd14 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd15 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd16 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd17 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd18 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd19 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd20 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd21 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd22 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd23 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd24 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd25 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd26 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd27 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd28 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd29 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd30 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd31 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd32 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd33 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd34 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd35 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd36 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd37 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdd38 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+
+xrdampa VDDA dampa sky130_fd_pr__res_generic_po w=16 l=1 $ 3 ohm
+xda1 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ 38 units, 150 pF, above the 51 pF bank and the cross sets
+xda2 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda3 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda4 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda5 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda6 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda7 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda8 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda9 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda10 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda11 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda12 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda13 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda14 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda15 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda16 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda17 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda18 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda19 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda20 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda21 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda22 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda23 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda24 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda25 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda26 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda27 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda28 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda29 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda30 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda31 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda32 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda33 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda34 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda35 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda36 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda37 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xda38 VSSA dampa VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+
+* ground damping
+* The loop between the two ground pins has no supply pair to damp it. A resistor rather than a
+* capacitor, because a MOS capacitor between the grounds at 0 V has under a third of its capacitance.
+xrdampg VSSA VSS sky130_fd_pr__res_generic_po w=8 l=1 $ 6 ohm, carries under 0.1 mA of DC
+
 .ends core

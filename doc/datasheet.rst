@@ -51,7 +51,7 @@ VSSA      ground      0 V            reference core, preamplifiers and bias
 VSS       ground      0 V            latches, clock driver and encoder
 ========= =========== ============== ===========================================================
 
-VSSA and VSS are separate nets in the macro, and the reference core sits on its own substrate region tied to VSSA. They must be joined outside the macro at the package or board ground.
+VSSA and VSS are separate nets in the macro, joined inside it only through a 6 ohm damping resistor, and the reference core sits on its own substrate region tied to VSSA. They must be joined outside the macro at the package or board ground.
 
 Operating conditions
 --------------------
@@ -75,7 +75,7 @@ The five corners that every bench runs are tt (1.80 V, 27 C), ss_cold (1.62 V, -
 Supply and ground connection
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each comparator-side tap is held to VSSA by its capacitor above 7 to 25 MHz, so any voltage between VSSA and the ground of the reference buffers and the input source reaches the comparators as tap error. The macro closes its own switching current in about 220 pF of MOS decoupling, part of which ties VSSA to VSS, and needs no more than the package provides below. With this connection the tap-8 error stays within its 5 mV at all five corners (``make package``, recorded in the Package record). The ladder-side ripple does so with the record's 35 ps simulation step, but a 10 ps step reads 5.14 mV at ff_cold (a scratch copy of the package deck on the extracted slices, design notes, Time-step failure at the slow corners).
+Each comparator-side tap is held to VSSA by its capacitor above 7 to 25 MHz, so any voltage between VSSA and the ground of the reference buffers and the input source reaches the comparators as tap error. The macro closes its own switching current in about 220 pF of MOS decoupling, part of which ties VSSA to VSS. The pin routes ring against that decoupling near the clock's harmonics, and a ring at a harmonic falls on the same phase at every decision. Each supply pair therefore also carries a damping branch of 150 pF through 3 ohm, and a 6 ohm resistor joins VSSA to VSS, so that the ring is damped inside the macro and not by the resistance of the routes.
 
 =============================================== ================================================
 Connection                                       Condition
@@ -87,7 +87,9 @@ VSSA and VSS                                     joined at the package ground
 VIN and the references                           referred to that package ground
 =============================================== ================================================
 
-The reference buffers and the input source must not be referred to the VSSA pin through a sense route of their own, because that route carries their return current. With 1 nH and 0.5 ohm in it, the ladder-side ripple reached 6.72 mV at ff_cold. Pin routes of 2 nH gave 5.76 mV of tap error and 6.37 mV of ripple at ff_cold. The macro's decoupling is in its schematic, and these figures come from schematic comparators with the extracted reference core. On the extracted comparator slices, with the sense route, the tap error reached 4.98 mV at ff_hot (Package record, design notes, Time-step failure at the slow corners).
+Any route up to those limits is allowed, the shortest and least resistive included. ``make package`` (Package record) runs the near-Nyquist sine with the same route on all four supply and ground pins: 1 nH with 0.5 ohm and with 0.01 ohm at all five corners, and 0.1, 0.3 and 0.6 nH with 0.01 ohm and 0.6 nH with 0.3 ohm at tt and ff_cold. The tap-8 error stays within its 5 mV in every one of them, at most 4.47 mV (ff_hot, 1 nH and 0.01 ohm), with no missing code. The ladder-side ripple stays within its 5 mV except at ff_cold with 1 nH and 0.5 ohm, where it reads 5.56 mV with the record's 35 ps simulation step and higher with finer steps (design notes, Time-step failure at the slow corners). The decoupling and damping are in the macro's schematic and are not drawn yet. The record's reference core and comparator slices are extracted from their layouts.
+
+The reference buffers and the input source must not be referred to the VSSA pin through a sense route of their own, because that route carries their return current. With 1 nH and 0.5 ohm in it, the tap-8 error reached 5.04 mV and the ladder-side ripple 4.22 mV at ff_hot (Package record).
 
 Electrical characteristics
 --------------------------

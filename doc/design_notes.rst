@@ -719,7 +719,7 @@ Kit cells flattened into the slice
 Supply and ground bounce
 ------------------------
 
-``package`` and ``package_kelvin`` (``sweeps/package.toml``, ``make package``) run the sine bench with every supply and ground pin through 1 nH and 0.5 ohm, as the Package record describes. Their figures are taken against the ground of the reference sources, because that ground sets both the taps and VIN, and each comparator decides on VIN less its tap. A tap that follows VSSA would read no error against VSSA and still be wrong at the comparator. In ``package`` the references' ground is the package ground. The rows marked scratch come from copies of ``package`` at tt with a 117.19 MHz input (15 cycles in 32 measured samples) and a 200 ps maximum step. Where a row names plain capacitors, they were placed between the macro's pins as ideal elements.
+``package`` and ``package_kelvin`` (``sweeps/package.toml``, ``make package``) run the sine bench with every supply and ground pin through a bond wire, 1 nH and 0.5 ohm unless a row of ``sweeps/package.toml`` names another route, as the Package record describes. Their figures are taken against the ground of the reference sources, because that ground sets both the taps and VIN, and each comparator decides on VIN less its tap. A tap that follows VSSA would read no error against VSSA and still be wrong at the comparator. In ``package`` the references' ground is the package ground. The rows marked scratch come from copies of ``package`` at tt with a 117.19 MHz input (15 cycles in 32 measured samples) and a 200 ps maximum step. Where a row names plain capacitors, they were placed between the macro's pins as ideal elements.
 
 Taps riding on VSSA
    With the macro as it was (eight decap_12 cells on VDDD and four on VDDA, 52 fF each at tt), ``package`` at tt gave 9.89 mV of tap error and 13.68 mV of ladder-side ripple, against 3.58 and 0.81 mV in ``sine``. VSSA moved by up to 19.5 mV and VSS by up to 72.0 mV against the package ground. The tap capacitors hold each comparator-side tap to VSSA above 7 to 25 MHz (1.8 pF against 3.6 to 12.4 kohm), and VIN, fed from 50 ohm, does not follow. Folded over the clock period, the scratch run's tap 8 followed VSSA within 0.7 mV at every phase.
@@ -829,6 +829,50 @@ Time-step failure at the slow corners
    ==============  =====  =======  ======  =======  ======
 
    The figures are CPU-minutes of each ngspice run.
+
+Tap error on short pin routes
+   The datasheet allows any pin route up to 1 nH and 0.5 ohm, and ``make package`` ran only that stated worst case. With every pin through 0.6 nH and 0.3 ohm (row package_short_tap_error), ``signoff sim sweeps/package.toml package --corner tt,ff_cold`` on the macro before the change gave 5.60 mV of tap error at tt and 5.62 mV at ff_cold, against 4.07 and 3.47 mV with 1 nH and 0.5 ohm in the same run, with no missing code. VSSA moved by up to 4.74 and 7.61 mV against the package ground.
+
+   A Fourier analysis of the runs' waveforms (a scratch script) gave 3.0 mV at 500 MHz, the clock's second harmonic, in VSSA and the same in tap 8 with either route. The shorter route moved the ring toward 750 MHz, where VSSA's component rose from 0.47 to 1.22 mV at tt. A ring at the clock's harmonics falls on the same phase at every decision, so it adds a fixed offset: VSSA at the decision instants averaged -2.65 mV against the package ground with 0.6 nH and 0.34 mV with 1 nH. The banks had no damping of their own, so the ring was damped by the route resistance alone.
+
+   The network was then studied in scratch AC runs of the decoupling as built with the pins, package capacitors and board, fed by a current between VDDD and VSS (the latches), between VDDA and VSS (the StrongARM's common-mode kick) and between VDDA and VSSA. Each figure is the peak of VSSA's impedance against the package ground from 50 MHz to 5 GHz, in ohm, the worst over routes of 0.1 to 1 nH and 0 to 0.5 ohm. Without damping each peak was worst at 1 nH and 0 ohm. The branches are ideal resistors and capacitors:
+
+   ================================================================  =======  ==========  ==========
+   Damping added                                                     Latches  VDDA-VSS    VDDA-VSSA
+   ================================================================  =======  ==========  ==========
+   none                                                              9.76     26.11       28.13
+   3 ohm and 150 pF across VDDD-VSS and across VDDA-VSSA             0.66     26.25       2.92
+   the same and 3 ohm and 150 pF across VDDA-VSS                     0.62     2.48        2.77
+   the pairs' branches and 3 ohm with 150 pF between the grounds     0.84     1.45        2.90
+   the pairs' branches and 6 ohm between the grounds                 0.66     2.30        2.43
+   the same with 100 pF in each branch                               1.13     2.40        3.23
+   the same with 50 pF in each branch                                2.49     2.73        4.66
+   the pairs' branches and 3 ohm in series with each cross set       0.52     4.08        2.87
+   ================================================================  =======  ==========  ==========
+
+   The branches across the supply pairs damp the latches' loop and the analog pair's own loop, but the common-mode kick rings through the two ground pins, which no supply pair spans. A branch between the grounds damps it. That branch is a plain resistor, because a MOS capacitor with 0 V across it has under a third of its capacitance, and 150 pF between the grounds would take about three times the area of the others. Across the pairs, resistors from 2 to 4.5 ohm moved each peak by at most a quarter. Between the grounds, 4 ohm gave 0.85 ohm for the latches and 1.54 ohm for the kick, and 10 ohm gave 0.47 and 3.74 ohm, so 6 ohm was taken between them. The 150 pF branches were taken over 100 pF because at 1 nH and 0.05 ohm they hold the latches' impedance at 250 MHz to 0.57 ohm against 1.00 ohm. With 10 nF package capacitors in place of 100 pF, outside the datasheet's range, the undamped network peaked at 225 ohm and the damped one at 3.2 ohm.
+
+   ``cells/core.spice`` now holds 38 units of the bank's 3.96 pF nfet_01v8 between VSS and a node fed from VDDD through a 3 ohm sky130_fd_pr__res_generic_po (16 by 1 um), 38 more between VSSA and a node fed from VDDA through the same resistor, and an 8 by 1 um res_generic_po (6 ohm) between VSSA and VSS. The resistor's 3.02 ohm at tt becomes 2.85 ohm at -40 C and 3.31 ohm at 125 C. The same AC runs with these kit devices gave 0.65, 2.32 and 2.42 ohm. The ground resistor carried about 50 uA of DC in ``package`` at tt (the VSSA pin's mean current fell from 1.592 to 1.540 mA). The 76 units add 38,000 um2 of gate, so the decoupling and damping take 132 units, about 520 pF and 66,000 um2 of gate. They are not drawn yet.
+
+   ``make package`` on the damped macro then ran the rows of ``sweeps/package.toml`` in 23 runs (343 CPU-minutes, 53 minutes on eight cores), with the extracted reference core and slices. The tap-8 error, against 5 mV:
+
+   ================  =====  =======  ======  =======  ======
+   Pin route         tt     ss_cold  ss_hot  ff_cold  ff_hot
+   ================  =====  =======  ======  =======  ======
+   1 nH, 0.5 ohm     4.30   4.05     3.77    4.08     4.24
+   before            4.07   4.51     4.08    3.47     3.48
+   1 nH, 0.01 ohm    4.40   4.09     3.84    4.24     4.47
+   0.6 nH, 0.3 ohm   3.92                    3.66
+   before            5.60                    5.62
+   0.6 nH, 0.01 ohm  3.71                    3.39
+   0.3 nH, 0.01 ohm  4.03                    3.67
+   0.1 nH, 0.01 ohm  3.82                    3.42
+   ================  =====  =======  ======  =======  ======
+
+   The rows marked before are ``signoff sim`` runs of the same deck on the macro before the change. At 0.6 nH and 0.3 ohm the 500 MHz component of VSSA fell from 2.96 to 0.22 mV at tt, and VSSA at the decision instants averaged 0.08 mV. What is left is the tap's own feedthrough: ``sine``, with 0.5 ohm routes and no inductance, gave 3.95 mV at tt with the damping and 3.94 mV without it. With 1 nH and 0.5 ohm the tap error rose at tt, ff_cold and ff_hot, by up to 0.76 mV at ff_hot, while VSSA's peak fell. There VSSA at the decision instants averaged 0.09 to 0.34 mV before the change, because the undamped ring happened to pass near zero at the decision phase, and 0.39 to 0.69 mV after it. No missing code was found in any run. At ss_cold, ss_hot and ff_hot, 0.6 nH and 0.3 ohm were also run once outside the record and gave 3.79, 3.49 and 3.84 mV. The converter benches at tt in ``signoff/littap.toml`` (``agreement``, ``bypass``, ``power``, ``convert``, ``bias`` and ``gates``) met their rows, and the figures that the README gives at tt moved by no more than their last digit (ripple ratio 0.164 against 0.163, power 6.184 against 6.18 mW, model agreement 0.0098 against 0.010 LSB).
+
+Ladder ripple at ff_cold after the whole-cycle encoder
+   ``package`` at ff_cold with 1 nH and 0.5 ohm gave 5.37 mV of ladder-side ripple before the supply damping and 5.56 mV after it, against 2.07 mV in the Package record that was made before the encoder's ranks moved to the rising edge and the slice's latch straps were moved. The peak is a dip of about 20 ps in which VSSA and VSS fall together against the package ground, as the four DOUT bits change just after the rising edge of the latch clock, so the DOUT edge now falls on the latches' own kick. That coincidence is read from the waveforms, and the cause was not traced further. The ripple holds at the other four corners and at every other route of the record, 4.60 mV at ff_cold with 0.6 nH and 0.01 ohm at most, and the miss is listed in ``signoff/pending``.
 
 Stretch benches
 ---------------

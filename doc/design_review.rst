@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through three reviews before design work and a second review later, each made from the specification and the plan alone, by hand calculation and with no simulation. Every row carries the number of its finding in the design review. Rows 1 to 9 are the first reviews' findings. The second review's one case has no number there and stands as row S1 after row 9. Rows 10 to 16 come from a review of the first landed circuit, which read its netlists and benches and made short scratch runs of copies of them, and rows 17 to 23 from a review of the drawn core and the model, made the same way. Rows 24 to 28 come from a review of the plan beyond the specification (the drawn comparator slice, the power-down mode and the assembled core), made by hand calculation alone. Rows 29 to 35 come from a review of the drawn comparator slice, made from a clean-clone CI run and scratch runs of copies of the benches, and rows 36 to 44 from a review of the plan's changed sections, made by hand calculation alone. A finding whose fix belongs to a part not built yet has no row yet: findings 25 and 26 (the power-down mode), 32, 35 and 40 (the supply network over a range of packages) and 38 (the whole macro's LVS). Row 44 records a fix taken into the plan for the power-down mode and names the bench that will cover it. The table keeps the failing case, its severity, the fix taken into the plan or the design (or the reason for none) and the bench, row or test that covers it. Every covering part is built except the power-down bench that row 44 names, and a row that still misses is listed in ``signoff/pending``.
+The plan went through three reviews before design work and a second review later, each made from the specification and the plan alone, by hand calculation and with no simulation. Every row carries the number of its finding in the design review. Rows 1 to 9 are the first reviews' findings. The second review's one case has no number there and stands as row S1 after row 9. Rows 10 to 16 come from a review of the first landed circuit, which read its netlists and benches and made short scratch runs of copies of them, and rows 17 to 23 from a review of the drawn core and the model, made the same way. Rows 24 to 28 come from a review of the plan beyond the specification (the drawn comparator slice, the power-down mode and the assembled core), made by hand calculation alone. Rows 29 to 35 come from a review of the drawn comparator slice, made from a clean-clone CI run and scratch runs of copies of the benches, and rows 36 to 44 from a review of the plan's changed sections, made by hand calculation alone. A finding whose fix belongs to a part not built yet has no row yet: findings 25 and 26 (the power-down mode), 32 and 35 (the decoupling's channel resistance and a range of package capacitors) and 38 (the whole macro's LVS). Row 44 records a fix taken into the plan for the power-down mode and names the bench that will cover it. The table keeps the failing case, its severity, the fix taken into the plan or the design (or the reason for none) and the bench, row or test that covers it. Every covering part is built except the power-down bench that row 44 names, and a row that still misses is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -187,6 +187,11 @@ The plan went through three reviews before design work and a second review later
      - serious
      - ``convert`` runs the encoder as its RTL as well as ``sine``, ``ramp`` and ``sine300``, with the kit-cell ``convert`` at the five corners kept as ``make convert-cells`` outside CI, and the stretch rows run at tt, ss_hot and ff_cold as the lock sets them. ``ramp``, ``convert`` and ``sine300``, whose rows read codes alone, run at a relative tolerance of 2e-3. The clean-clone run of commit b2666d2 took 105.2 CPU-minutes and 16.7 minutes on eight cores with nothing else running, and earlier runs of nearly the same benches took 108.3, 104.8, 110.4 and 120.9 CPU-minutes. The 30-minute aim is met on eight cores only: on two cores of this machine the run would take at least 53 minutes, on two cores of a machine twice as slow about 105 minutes, and on one 2.3 times slower about 121 minutes, at CI's cut-off. The aim of 100 CPU-minutes is not met and is listed in ``signoff/pending``. The mode change at three corners and the drawn core simulated as one cell without the encoder belong to the power-down mode and the assembled core, which are not built yet.
      - The README's run-time table; the CPU time of ``.ci/run`` on a clean clone
+   * - 40
+     - Pin routes of 0.6 nH and 0.3 ohm, inside the datasheet's limits, gave 5.6 mV tap-8 error.
+     - serious
+     - A 3 ohm, 150 pF branch across each supply pair, 6 ohm between the grounds.
+     - ``make package`` over the pin routes
    * - 41
      - The plan's overview still gave 1.5 cycles of latency, as did the datasheet's timing table and comments in the model and the clock harness.
      - minor

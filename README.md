@@ -54,15 +54,15 @@ All figures below come from one clean-clone run of `.ci/run` on commit b2666d2, 
 | Ladder-side ripple over that with the gates bypassed (stretch, tt, ss_hot and ff_cold) | bypass | 0.163 | 0.190 (ff_cold) | 0.5 | met |
 | Missing codes at 300 MS/s, 64 samples of a 145.31 MHz full-scale sine (stretch, tt, ss_hot and ff_cold) | sine300 | 0 | 0 | 0 | met |
 
-The gate and impedance rows are held in both configurations with the same figures. The drawn reference core is 412 by 26 um. The comparator slice is 24.84 by 76.4 um (1,898 um2), and its row of 15 is 372.6 by 76.4 um, which sits on the core's top edge with slice k over tap k. Both pass DRC in the PDK's KLayout deck and Magic's rules and match their schematics in LVS. The routed encoder has 65 cells on 778 um2 of cells in a 53.7 by 53.7 um die (`make flow`), with its registers on the CLK pin and no clock tree. The macro's decoupling (about 220 pF of kit MOS capacitors, 28,000 um2 of gate) is in the schematic and not drawn yet.
+The gate and impedance rows are held in both configurations with the same figures. The drawn reference core is 412 by 26 um. The comparator slice is 24.84 by 76.4 um (1,898 um2), and its row of 15 is 372.6 by 76.4 um, which sits on the core's top edge with slice k over tap k. Both pass DRC in the PDK's KLayout deck and Magic's rules and match their schematics in LVS. The routed encoder has 65 cells on 778 um2 of cells in a 53.7 by 53.7 um die (`make flow`), with its registers on the CLK pin and no clock tree. The macro's decoupling and supply damping (about 520 pF of kit MOS capacitors, 66,000 um2 of gate, with three kit poly resistors) are in the schematic and not drawn yet.
 
 The drawn slice's systematic offset came from the clock coupling unequally into the two latch nodes, and the latch straps and clock spine are now placed for equal coupling. After that change, `signoff run signoff/comparator.toml` in the CI run gives the offset bench's 30 samples on the extracted slice a mean of 0.15 mV at tt, 0.02 mV at ss_hot and 0.23 mV at ff_hot (row offset_mean, within 0.5 mV), against 2.46, 1.67 and 4.20 mV from the same command on the previous layout, and INL fell from 0.163 to 0.104 LSB at its worst corner (design notes, Systematic offset of the drawn slice).
 
 The four planted faults are caught: the gate-tie fault (the PMOS gates of the transmission gates tied to VDDA in the layout and the schematic, `tests/faults/gate_tie.patch`) by `convert` at tt, the layout fault (one gate's ladder-side via left out, `tests/faults/missing_tap_contact.patch`) by LVS of refcore, the comparator-area fault (the preamp pair at the generator's minimum size, drawn in the slice and written in the schematic, `tests/faults/comparator_area.patch`) by `sndr`, and the encoder fault (the top bit's majority vote dropped, `tests/faults/encoder_vote.patch`) by the logic bench.
 
-Outside CI, doc/package.rst gives the sine with every supply and ground pin through 1 nH and 0.5 ohm at the five corners, doc/crossings.rst every block bench and `convert` at the six crossing corners, and doc/mismatch_ramp.rst the ramp at tt over 10 mismatch samples. The crossings record is a run of `make crossings` on the extracted slices, in which the preamp output common mode misses its 1.2 V at the two crossings with high passives at 1.62 V and 125 C (1.1919 V at worst), listed in `signoff/pending`. The mismatch record was made on schematic comparators, before the slice was drawn, and the package record before the encoder's ranks moved to the rising edge and the slice's latch straps were moved. The package record is a rerun of `make package` on the extracted slices, which met both tap rows at all five corners, with 4.51 mV of tap error at ss_cold and 2.21 mV of ladder-side ripple at ff_hot at worst, in ten runs of 144 CPU-minutes. The package decks take a 35 ps maximum step, because with 40 ps ngspice's time points fell behind the clock breakpoints by rounding until a forced step of 5.5e-21 s failed to converge at ss_cold and ss_hot. The ripple is the peak of a kick of about 20 ps and reads higher with finer steps: with 10 ps it read 5.14 mV at ff_cold, over its limit, which is listed in `signoff/pending`.
+Outside CI, doc/package.rst gives the sine through bond wires over the datasheet's range of pin routes, doc/crossings.rst every block bench and `convert` at the six crossing corners, and doc/mismatch_ramp.rst the ramp at tt over 10 mismatch samples. The crossings record is a run of `make crossings` on the extracted slices, in which the preamp output common mode misses its 1.2 V at the two crossings with high passives at 1.62 V and 125 C (1.1919 V at worst), listed in `signoff/pending`. The mismatch record was made on schematic comparators, before the slice was drawn. The package record is a run of `make package` on the extracted slices with the supply damping, 23 runs of 343 CPU-minutes in all. Its tap-8 error is at most 4.47 mV (ff_hot, 1 nH and 0.01 ohm) over every pin route and corner that it runs. Its ladder-side ripple misses at ff_cold with 1 nH and 0.5 ohm (5.56 mV), which is listed in `signoff/pending`, and holds elsewhere. The package decks take a 35 ps maximum step, because with 40 ps ngspice's time points fell behind the clock breakpoints by rounding until a forced step of 5.5e-21 s failed to converge at ss_cold and ss_hot. The ripple is the peak of a kick of about 20 ps and reads higher with finer steps.
 
-The preamp gain row is still unmet and stands in `signoff/pending` with its three attempts as out-of-reach records. The list also holds the rail resistance extraction that `signoff` cannot make, the CI time, which is within its budget of 120 CPU-minutes and over its aim of 100, the package ripple read with a fine step, and the preamp output common mode at the two hot crossings with high passives.
+The preamp gain row is still unmet and stands in `signoff/pending` with its three attempts as out-of-reach records. The list also holds the rail resistance extraction that `signoff` cannot make, the CI time, which is within its budget of 120 CPU-minutes and over its aim of 100, the package ripple at ff_cold, the tap error through the Kelvin route that the datasheet rules out, and the preamp output common mode at the two hot crossings with high passives.
 
 ## Ports
 
@@ -97,7 +97,7 @@ The preamp gain row is still unmet and stands in `signoff/pending` with its thre
 | scripts/mismatch_record.tcl | writes doc/mismatch_ramp.rst from a run of `make mismatch-ramp` |
 | scripts/package_record.tcl | writes doc/package.rst from a run of `make package` |
 | scripts/render.py | KLayout script that renders doc/refcore.png and doc/comparator.png (KLayout runs Python or Ruby, not Tcl) |
-| tests/ | tests of the measurements, the model and the datasheet generator (tests/cases holds their inputs) and the planted faults (tests/faults) |
+| tests/ | tests of the measurements, the model, the datasheet generator and the package record's generator (tests/cases holds their inputs) and the planted faults (tests/faults) |
 | signoff/ | the sign-off configurations (littap.toml for the converter, refcore.toml and comparator.toml for the drawn blocks), the locked rows copied from the lock, the list of open items and the records of the preamp gain's three attempts (out_of_reach/) |
 | sweeps/ | configurations run outside CI: the crossings, the ramp with mismatch, the sine through bond wires and `convert` with the kit-cell encoder |
 | doc/ | the datasheet with its generated table and plots, the design review, the design notes, the crossings, the mismatch ramp and package records and the pictures of the core and the slice |
@@ -124,7 +124,7 @@ The tests of the measurement scripts:
 | `make picture` | renders doc/refcore.png and doc/comparator.png from the layouts |
 | `make crossings` | block benches and `convert` at the four crossing corners (outside CI); doc/crossings.rst records the result |
 | `make mismatch-ramp` | the ramp at tt over 10 mismatch samples beside the offset bench, and regenerates doc/mismatch_ramp.rst (outside CI) |
-| `make package` | the sine with every supply and ground pin through a bond wire at the five corners, and regenerates doc/package.rst (outside CI) |
+| `make package` | the sine through bond wires over the datasheet's range of pin routes, and regenerates doc/package.rst (outside CI) |
 | `make convert-cells` | `convert` with the kit-cell encoder at the five corners, with DOUT's setup and hold at the bench's load flip-flops (outside CI) |
 | `make model` | builds the model's Verilator testbenches in build/model |
 | `make logic` | the logic bench into build/logic |
