@@ -150,7 +150,7 @@ The plan went through three reviews before design work and a second review later
    * - 29
      - CI did not land on a slower or a two-core machine. On the review's machine a clean clone took 58.5 minutes and about 329 CPU-minutes and failed, with seven runs lost to time-outs set 1.4 to 2.2 times above the runs they guard, and 165 to 330 CPU-minutes is 83 to 165 minutes on two cores against CI's limit of 120.
      - serious
-     - ``sine`` and ``convert`` run the encoder as its RTL, and power has its own bench at tt with the kit-cell encoder (``make convert-cells`` runs the kit-cell ``convert`` at five corners outside CI). The model's block simulations decide on the first clock edge with a coarser delay search, ``agreement`` reads the third decision, the RTL benches carry no DOUT flip-flops, ``ramp`` stops one LSB beyond the outer transitions and ``sine300`` takes 64 samples, with the stretch rows at three corners as the lock sets them. Every time-out is at least three times the slowest run of four clean-clone runs. ``.ci/run`` runs every configuration even when the tests or another configuration fail, and fails at the end. The last clean-clone run (commit b2666d2) took 105.2 CPU-minutes and 16.7 minutes on eight cores. The aim of 100 CPU-minutes is not met and is listed in ``signoff/pending``.
+     - ``sine`` and ``convert`` run the encoder as its RTL, and power has its own bench at tt with the kit-cell encoder (``make convert-cells`` runs the kit-cell ``convert`` at five corners outside CI). The model's block simulations decide on the first clock edge with a coarser delay search, ``agreement`` reads the third decision, the RTL benches carry no DOUT flip-flops, ``ramp`` stops one LSB beyond the outer transitions and ``sine300`` takes 64 samples, with the stretch rows at three corners as the lock sets them. Every time-out is at least three times the slowest run of four clean-clone runs. ``.ci/run`` runs every configuration even when the tests or another configuration fail, and fails at the end. The last clean-clone run (commit 5c8fbbc) took 103.1 CPU-minutes and 16.5 minutes on eight cores. The aim of 100 CPU-minutes is not met and is listed in ``signoff/pending``.
      - The README's run-time table; the CPU time of ``.ci/run`` on a clean clone
    * - 30
      - The drawn slice's systematic offset was the clock's coupling into one latch node: CLK coupled 0.708 fF into LATP and 0.349 fF into LATN, because LATP's cross-coupled gate strap ran 0.4 um from the CLK rail and shielded LATN's, and the clock spine lay 0.22 um off the centre line. The 30-sample means were 2.49, 1.71 and 4.26 mV at tt, ss_hot and ff_hot, and INL rose from 0.130 to 0.192 LSB.
@@ -185,7 +185,7 @@ The plan went through three reviews before design work and a second review later
    * - 39
      - The CPU budget did not close with the levers the plan named. From 165 CPU-minutes, the RTL sine, the power bench and a cheaper delay search left about 131, the power-down mode change would add 13 to 26 at five corners, a flat extraction of the whole macro would put the kit-cell encoder back into every converter bench, and 120 CPU-minutes on a machine 2.3 times slower is 138 minutes on two cores.
      - serious
-     - ``convert`` runs the encoder as its RTL as well as ``sine``, ``ramp`` and ``sine300``, with the kit-cell ``convert`` at the five corners kept as ``make convert-cells`` outside CI, and the stretch rows run at tt, ss_hot and ff_cold as the lock sets them. ``ramp``, ``convert`` and ``sine300``, whose rows read codes alone, run at a relative tolerance of 2e-3. The clean-clone run of commit b2666d2 took 105.2 CPU-minutes and 16.7 minutes on eight cores with nothing else running, and earlier runs of nearly the same benches took 108.3, 104.8, 110.4 and 120.9 CPU-minutes. The 30-minute aim is met on eight cores only: on two cores of this machine the run would take at least 53 minutes, on two cores of a machine twice as slow about 105 minutes, and on one 2.3 times slower about 121 minutes, at CI's cut-off. The aim of 100 CPU-minutes is not met and is listed in ``signoff/pending``. The mode change at three corners and the drawn core simulated as one cell without the encoder belong to the power-down mode and the assembled core, which are not built yet.
+     - ``convert`` runs the encoder as its RTL as well as ``sine``, ``ramp`` and ``sine300``, with the kit-cell ``convert`` at the five corners kept as ``make convert-cells`` outside CI, and the stretch rows run at tt, ss_hot and ff_cold as the lock sets them. ``ramp``, ``convert`` and ``sine300``, whose rows read codes alone, run at a relative tolerance of 2e-3. The clean-clone run of commit 5c8fbbc took 103.1 CPU-minutes and 16.5 minutes on eight cores with nothing else running, and earlier runs of nearly the same benches took 105.2, 108.3, 104.8, 110.4 and 120.9 CPU-minutes. The 30-minute aim is met on eight cores only: on two cores of this machine the run would take at least 52 minutes, on two cores of a machine twice as slow about 103 minutes, and on one 2.3 times slower about 119 minutes, at CI's cut-off. The aim of 100 CPU-minutes is not met and is listed in ``signoff/pending``. The mode change at three corners and the drawn core simulated as one cell without the encoder belong to the power-down mode and the assembled core, which are not built yet.
      - The README's run-time table; the CPU time of ``.ci/run`` on a clean clone
    * - 40
      - Pin routes of 0.6 nH and 0.3 ohm, inside the datasheet's limits, gave 5.6 mV tap-8 error.

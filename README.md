@@ -18,15 +18,15 @@ Fifteen comparators see the same near-Nyquist input, so their kickback and feedt
 
 ## Results
 
-All figures below come from one clean-clone run of `.ci/run` on commit b2666d2, whose figures are identical to those of an earlier run on e12ec9c (`signoff run` on `signoff/comparator.toml`, `signoff/littap.toml` and `signoff/refcore.toml`, ngspice with the gear method and KLU). The converter benches simulate the reference core and the 15 comparator slices as extracted from their layouts (capacitance only), with the schematic bias, clock driver and decoupling, and `signoff` labels those rows "on the schematic" even so. `gates` simulates the extracted core with schematic preamps as its load, in both configurations. `offset` and the preamp's gain, bandwidth and output common mode are taken on the extracted slice, and the tail margin on a schematic copy of the preamp beside it. `bias` is a schematic bench that carries the drawn metal4 rail bus as kit resistors. `sine`, `convert`, `ramp` and `sine300` run the encoder as its RTL through d_cosim with its pin capacitance, and `power` runs it as kit-cell transistors. Outside CI, `make convert-cells` runs `convert`'s input with the kit-cell encoder at the five corners, for its codes and DOUT's timing at the bench's load flip-flops. `agreement` and `sndr` rest on the real-number model, whose parameters come from block simulations at the bench's corner on the same netlists, the extracted slices among them. The typical corner is tt, 1.80 V, 27 C, and the worst is taken over the five corners of `signoff/corners.toml` (tt, ss_cold, ss_hot, ff_cold, ff_hot). A single bench at tt is `make bench` (once, for the encoder netlist, its RTL for d_cosim, the drawn layouts and the model) followed by `signoff sim signoff/littap.toml BENCH --corner tt`. doc/datasheet.rst gives every row with its least, typical and greatest figure.
+All figures below come from one clean-clone run of `.ci/run` on commit 5c8fbbc, the first with the supply damping (`signoff run` on `signoff/comparator.toml`, `signoff/littap.toml` and `signoff/refcore.toml`, ngspice with the gear method and KLU). The converter benches simulate the reference core and the 15 comparator slices as extracted from their layouts (capacitance only), with the schematic bias, clock driver and decoupling, and `signoff` labels those rows "on the schematic" even so. `gates` simulates the extracted core with schematic preamps as its load, in both configurations. `offset` and the preamp's gain, bandwidth and output common mode are taken on the extracted slice, and the tail margin on a schematic copy of the preamp beside it. `bias` is a schematic bench that carries the drawn metal4 rail bus as kit resistors. `sine`, `convert`, `ramp` and `sine300` run the encoder as its RTL through d_cosim with its pin capacitance, and `power` runs it as kit-cell transistors. Outside CI, `make convert-cells` runs `convert`'s input with the kit-cell encoder at the five corners, for its codes and DOUT's timing at the bench's load flip-flops. `agreement` and `sndr` rest on the real-number model, whose parameters come from block simulations at the bench's corner on the same netlists, the extracted slices among them. The typical corner is tt, 1.80 V, 27 C, and the worst is taken over the five corners of `signoff/corners.toml` (tt, ss_cold, ss_hot, ff_cold, ff_hot). A single bench at tt is `make bench` (once, for the encoder netlist, its RTL for d_cosim, the drawn layouts and the model) followed by `signoff sim signoff/littap.toml BENCH --corner tt`. doc/datasheet.rst gives every row with its least, typical and greatest figure.
 
 `sine` and `bypass` take a 200 ps maximum time step. It reads the ladder-side ripple peak, a kick about 50 ps wide, about 0.02 mV lower than a 40 ps step does (design notes, Ripple read from a 50 ps kick).
 
 | Row | Bench | At tt | Worst of five corners | Limit | Status |
 |---|---|---|---|---|---|
 | Wrong codes, 16 mid-code levels after a power-up step of the references | convert | 0 | 0 | 0 | met |
-| Peak ripple at the ladder side of tap 8, 123.05 MHz full-scale sine | sine | 0.77 mV | 0.86 mV (ff_cold) | 5 mV | met |
-| Tap-8 error at the comparator side at each decision instant | sine | 3.94 mV | 3.94 mV (tt) | 5 mV | met |
+| Peak ripple at the ladder side of tap 8, 123.05 MHz full-scale sine | sine | 0.78 mV | 0.88 mV (ff_cold) | 5 mV | met |
+| Tap-8 error at the comparator side at each decision instant | sine | 3.95 mV | 3.95 mV (tt) | 5 mV | met |
 | Missing codes, 123.05 MHz full-scale sine | sine | 0 | 0 | 0 | met |
 | SNDR of the 128 transistor-level samples of that sine | sine | 25.58 dB | 25.58 dB (tt) | 23 dB | met |
 | Power at 250 MS/s, 117.19 MHz full-scale sine, ladder and bias current included | power | 6.18 mW | tt only | 9 mW | met |
@@ -51,7 +51,7 @@ All figures below come from one clean-clone run of `.ci/run` on commit b2666d2, 
 | RST_N recovery and removal slack of the routed encoder, released 0 to 1.0 ns after a falling edge | flow | 0.697 ns, 0.849 ns | Liberty corners | 0 | met |
 | Earliest THERM change after the capture edge at the encoder's CLKD pin | convert | ff_cold and ff_hot only | 0.399 ns (ff_cold) | 0.04 ns | met |
 | Route and antenna violations of the routed encoder | flow | 0 and 0 | no corner | 0 | met |
-| Ladder-side ripple over that with the gates bypassed (stretch, tt, ss_hot and ff_cold) | bypass | 0.163 | 0.190 (ff_cold) | 0.5 | met |
+| Ladder-side ripple over that with the gates bypassed (stretch, tt, ss_hot and ff_cold) | bypass | 0.164 | 0.191 (ff_cold) | 0.5 | met |
 | Missing codes at 300 MS/s, 64 samples of a 145.31 MHz full-scale sine (stretch, tt, ss_hot and ff_cold) | sine300 | 0 | 0 | 0 | met |
 
 The gate and impedance rows are held in both configurations with the same figures. The drawn reference core is 412 by 26 um. The comparator slice is 24.84 by 76.4 um (1,898 um2), and its row of 15 is 372.6 by 76.4 um, which sits on the core's top edge with slice k over tap k. Both pass DRC in the PDK's KLayout deck and Magic's rules and match their schematics in LVS. The routed encoder has 65 cells on 778 um2 of cells in a 53.7 by 53.7 um die (`make flow`), with its registers on the CLK pin and no clock tree. The macro's decoupling and supply damping (about 520 pF of kit MOS capacitors, 66,000 um2 of gate, with three kit poly resistors) are in the schematic and not drawn yet.
@@ -134,24 +134,24 @@ The tests of the measurement scripts:
 
 ## Run time
 
-CI is budgeted in CPU-minutes, because its run is cut off after 120 minutes and may get two cores on a machine up to about twice as slow as this one. The table gives each bench's CPU time in the clean-clone run below (the sum over its runs, sampled from the running processes every 3 s), its slowest run in wall time over that run and three earlier clean-clone runs of the same benches, one of them made while three other simulations shared the eight cores, and its time-out, which is at least three times that slowest run. Each ngspice run is single-threaded, and the flow allows OpenROAD two threads.
+CI is budgeted in CPU-minutes, because its run is cut off after 120 minutes and may get two cores on a machine up to about twice as slow as this one. The table gives each bench's CPU time in the clean-clone run below (the sum of its runs' wall times, each run a single-threaded process with never more runs than cores, read from the times of its run folder's files), its slowest run in wall time over that run and four earlier clean-clone runs of the same benches, one of them made while three other simulations shared the eight cores, and its time-out, which is at least three times that slowest run. Each ngspice run is single-threaded, and the flow allows OpenROAD two threads.
 
 | Bench | Simulated time, maximum step | Runs | CPU | Slowest run | Time-out |
 |---|---|---|---|---|---|
-| ramp (encoder RTL, reltol 2e-3) | 1,084 ns, 2 ns | 5 | 28.9 min | 12.9 min (6.2 min of CPU in the run below) | 45 min |
-| sine (encoder RTL) | 572 ns, 200 ps | 5 | 19.0 min | 7.2 min | 32 min |
-| convert (encoder RTL, reltol 2e-3, THERM and CLKD saved) | 292 ns, 2 ns | 5 | 8.6 min | 3.7 min | 16 min |
-| agreement (block simulations and 15 parallel searches) | 13.5 ns a search step, 200 ps | 5 | 8.7 min | 3.1 min | 12 min |
-| bypass (two analog cores) | 188 ns, 200 ps | 3 | 8.0 min | 3.7 min | 12 min |
+| ramp (encoder RTL, reltol 2e-3) | 1,084 ns, 2 ns | 5 | 27.5 min | 12.9 min (6.3 min in the run below) | 45 min |
+| sine (encoder RTL) | 572 ns, 200 ps | 5 | 18.9 min | 7.2 min | 32 min |
+| convert (encoder RTL, reltol 2e-3, THERM and CLKD saved) | 292 ns, 2 ns | 5 | 7.5 min | 3.7 min | 16 min |
+| agreement (block simulations and 15 parallel searches) | 13.5 ns a search step, 200 ps | 5 | 7.8 min | 3.1 min | 12 min |
+| bypass (two analog cores) | 188 ns, 200 ps | 3 | 8.1 min | 3.7 min | 12 min |
 | sine300 (encoder RTL, reltol 2e-3) | 270 ns, 2 ns | 3 | 5.1 min | 3.9 min | 15 min |
-| sndr (block simulations and the model's sine) | 2.8 ns a search step | 10 samples | 6.6 min | 1.0 min | 6 min |
-| power (kit-cell encoder) | 170 ns, 200 ps | 1 | 2.5 min | 2.9 min | 12 min |
-| offset (littap.toml and comparator.toml) | 11 steps of 5.6 ns | 180 samples | at least 1.0 min (runs of under 3 s each, which the sampling misses in part) | 0.1 min | 10 min |
-| flow (OpenROAD, sky130hd, timed at 40% and 60% duty) | | 1 | at most 1.6 min in an earlier run, not sampled in this one (0.9 min of wall time on two threads in `make flow`) | 1.1 min | 10 min |
+| sndr (block simulations and the model's sine) | 2.8 ns a search step | 10 samples | 6.7 min | 1.0 min | 6 min |
+| power (kit-cell encoder) | 170 ns, 200 ps | 1 | 2.3 min | 2.9 min | 12 min |
+| offset (littap.toml and comparator.toml) | 11 steps of 5.6 ns | 180 samples | 9.6 min (4.0 in littap.toml, 5.6 in comparator.toml) | 0.1 min | 10 min |
+| flow (OpenROAD, sky130hd, timed at 40% and 60% duty) | | 1 | 1.0 min of wall time on two threads, at most 1.6 min of CPU in an earlier run | 1.1 min | 10 min |
 | logic (Verilator and Icarus) | | 1 | 0.3 min | 0.4 min | 5 min |
-| gates, preamp, bias | DC and AC | 20 | under 0.2 min | under 0.1 min | 10 min |
-| comparator-area fault (sndr, 10 samples, two at a time) | | 10 | 4.9 min with the gate-tie fault | 0.7 min | 6 min |
-| gate-tie fault (convert at tt) | | 1 | in the row above | 1.6 min | 16 min |
+| gates, preamp, bias | DC and AC | 20 | 0.4 min | under 0.1 min | 10 min |
+| comparator-area fault (sndr, 10 samples, two at a time) | | 10 | 4.9 min | 0.7 min | 6 min |
+| gate-tie fault (convert at tt) | | 1 | 1.3 min | 1.6 min | 16 min |
 | encoder fault (logic) | | 1 | 0.3 min | 0.3 min | 5 min |
 
-The whole `.ci/run` in a clean-clone run of commit b2666d2 took 105.2 CPU-minutes (user and system time of every process it started) and 16.7 minutes of wall time on eight cores with nothing else running, ending SIGNOFF PASS for `signoff/comparator.toml` and `signoff/refcore.toml` and SIGNOFF OPEN for `signoff/littap.toml`, with all four faults caught. A run of e12ec9c with the same figures took 108.3 CPU-minutes and 17.6 minutes, the benches before the whole-cycle encoder and the offset mean row took 104.8 CPU-minutes in one clean-clone run, and two runs of the benches before the codes-only benches took their looser tolerance, with identical figures, took 110.4 and 120.9 CPU-minutes, so the same benches vary by about a tenth from run to run on this machine. The rest of the CPU time goes to the builds, `make test`, the layouts' extraction, DRC and LVS, the post scripts and the short offset runs. The run is within the budget of 120 CPU-minutes and over the aim of 100, which stays in `signoff/pending`. The specification's 30-minute aim is met on eight cores only. On two cores the same work takes at least 53 minutes on this machine, about 105 minutes on a machine twice as slow, and about 121 minutes on one 2.3 times slower, which is at CI's cut-off. The ramp is the largest part, because its 16 samples a code at every corner take 272 clock cycles of the whole converter, and every clock cycle of the converter costs about 1.2 to 1.9 s of CPU with the 15 extracted slices. The design notes give the levers taken and the ones tried and not taken (CI time on a two-core machine, Codes at a looser tolerance).
+The whole `.ci/run` in a clean-clone run of commit 5c8fbbc took 103.1 CPU-minutes (user and system time of every process it started) and 16.5 minutes of wall time on eight cores with nothing else running, ending SIGNOFF PASS for `signoff/comparator.toml` and `signoff/refcore.toml` and SIGNOFF OPEN for `signoff/littap.toml`, with all four faults caught. The same benches without the supply damping took 105.2 CPU-minutes in a run of b2666d2 and 108.3 in one of e12ec9c, the benches before the whole-cycle encoder and the offset mean row took 104.8 CPU-minutes in one clean-clone run, and two runs of the benches before the codes-only benches took their looser tolerance, with identical figures, took 110.4 and 120.9 CPU-minutes, so the same benches vary by about a tenth from run to run on this machine. The rest of the CPU time goes to the builds, `make test`, the layouts' extraction, DRC and LVS, the post scripts and the short offset runs. The run is within the budget of 120 CPU-minutes and over the aim of 100, which stays in `signoff/pending`. The specification's 30-minute aim is met on eight cores only. On two cores the same work takes at least 52 minutes on this machine, about 103 minutes on a machine twice as slow, and about 119 minutes on one 2.3 times slower, which is at CI's cut-off. The ramp is the largest part, because its 16 samples a code at every corner take 272 clock cycles of the whole converter, and every clock cycle of the converter costs about 1.2 to 1.9 s of CPU with the 15 extracted slices. The design notes give the levers taken and the ones tried and not taken (CI time on a two-core machine, Codes at a looser tolerance).
