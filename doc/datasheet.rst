@@ -94,9 +94,13 @@ The reference buffers and the input source must not be referred to the VSSA pin 
 Electrical characteristics
 --------------------------
 
-Every figure in the table below comes from the clean-clone run of ``.ci/run`` whose results the README gives, through ``make datasheet``. Min and Max are taken over the five corners and Typ is the tt figure. A row measured at one corner only gives its corner in brackets. The Netlist column says what was simulated: ``extracted`` or ``schematic`` as the sign-off run reports it. The converter benches (sine, power, sine300, ramp, convert, bypass) simulate the reference core and the 15 comparator slices as extracted from their layouts (capacitance only) with the schematic bias, clock driver and decoupling, and the sign-off run reports them as schematic even so. ``power`` runs the encoder as kit-cell transistors, and the others run it as its RTL through d_cosim with its pin capacitance. The offset rows and the preamplifier's gain, bandwidth and output common mode are taken on the extracted slice, and the tail margin on a schematic copy of the preamplifier beside it. The bias rows are schematic, with the drawn metal4 rail bus as kit resistors. The model rows (sndr, agreement) come from the real-number model, whose parameters are simulated on the same netlists (the extracted slices among them) at the bench's corner.
+Every figure in the table below comes from the clean-clone run of ``.ci/run`` whose results the README gives, through ``make datasheet``. Min and Max are taken over the corners that the row runs, which are the five corners except for the two stretch rows (tt, ss_hot and ff_cold) and the rows that name their corners, and Typ is the tt figure. A row measured at one corner only gives its corner in brackets. The converter benches feed each supply and ground pin through 0.5 ohm, with no inductance and no package, and the Package record gives the tap-8 error, the ladder-side ripple and the missing codes with the connection that Supply and ground connection states. The Netlist column says what was simulated: ``extracted`` or ``schematic`` as the sign-off run reports it. The converter benches (sine, power, sine300, ramp, convert, bypass) simulate the reference core and the 15 comparator slices as extracted from their layouts (capacitance only) with the schematic bias, clock driver and decoupling, and the sign-off run reports them as schematic even so. ``power`` runs the encoder as kit-cell transistors, and the others run it as its RTL through d_cosim with its pin capacitance. The offset rows and the preamplifier's gain, bandwidth and output common mode are taken on the extracted slice, and the tail margin on a schematic copy of the preamplifier beside it. The bias rows are schematic, with the drawn metal4 rail bus as kit resistors. The model rows (sndr, agreement) come from the real-number model, whose parameters are simulated on the same netlists (the extracted slices among them) at the bench's corner.
 
 .. include:: characteristics.rst
+
+The tap-8 error is the largest distance of the comparator-side tap 8 from its static voltage at the decision instants, which are the rising crossings of the latch clock through half the supply. The static voltage is read before the clock starts, with VIN at 1.2 V and the taps settled.
+
+The 300 MS/s row runs at tt, ss_hot and ff_cold with the encoder as its RTL, and it counts missing codes only, so it says nothing of the encoder's timing or of ss_cold. 300 MS/s is not specified at ss_cold (1.62 V, -40 C). There the encoder's binary search between its two ranks is the path that binds, and the flow's worst setup slack at the slow Liberty corner, 0.454 ns at 4 ns on that path, would be about -0.21 ns at 3.33 ns. A scratch copy of ``sine300`` with the kit-cell encoder at ss_cold gave no code more than one away from the input, and DOUT settled 2.54 ns before the capturing CLK edge, so the transistors met 300 MS/s in that run. The kit's slow Liberty is slower than the transistor models there (design notes, Slow Liberty against the transistors), and the flow's slack is the figure to budget from.
 
 The rows hold nominal devices except those that name mismatch samples. With mismatch, the ramp at tt over 10 samples (``make mismatch-ramp``, recorded in the Mismatch ramp record, schematic comparators) gives DNL between 0.125 and 0.312 LSB and INL between 0.131 and 0.318 LSB, and a transition-level sigma of 3.31 mV, against 3.43 mV of comparator offset sigma in the offset bench of the same run. In the CI run, on the extracted slices, the sndr bench's block simulations drew 15 offsets in each of its 10 samples, with a sigma between 1.71 and 3.19 mV per sample and 2.59 mV over all 150 offsets (mean 0.05 mV), each offset decided on the first clock edge after the operating point, against 3.00 mV (mean 0.14 mV) for the offset bench's 30 samples. On the schematic comparators the two were paired seed by seed: the first comparator of the sndr bench gets the same mismatch draw as the offset bench's comparator, the two offsets agreed within 0.17 mV over seeds 1 to 20, and the 300 model offsets of those 20 samples had a sigma of 3.03 mV (``signoff sim signoff/littap.toml sndr --corner tt --samples 20`` beside ``signoff sim signoff/littap.toml offset --corner tt --samples 30``, recorded in the design notes). The lower figure of 150 offsets is therefore the sampling of a 30-sample figure, whose standard error is about 13%, and not a bias of the model's offsets. The pairing was not repeated on the extracted slices.
 
@@ -117,6 +121,7 @@ DOUT update                   rising edge of CLK two cycles after the sampling e
 Latency                       2 clock cycles (8 ns at 250 MS/s) plus the DOUT clock-to-output delay
 CLK high phase                40% to 60% of the period
 Reset                         RST_N low clears both encoder ranks and DOUT at once. Release it 0 to 1.0 ns after a falling edge of CLK, away from the rising edge on which both ranks capture.
+Start-up                      codes are valid from 150 ns after VREFP and VREFN reach their levels, with IBIAS already at its level. The comparator-side taps charge through the gates, so earlier codes are wrong: in ``convert`` in the CI run a 1.2 V input still read codes 10 to 13 about 30 ns after the reference step, at every corner.
 ============================ ==============================================================
 
 Every path inside the encoder and from DOUT to the user's register runs from one rising edge to the next, so the margins below do not depend on the duty cycle within its range. DOUT is meant for a register on the rising edge of CLK, one dfxtp_1 per bit clocked from the CLK pin. The flow's slacks are the worst over the high phase at 40% and at 60% of the period. They are taken against an output budget of 0.85 ns before the encoder's rising clock edge, which is the dfxtp_1 setup time at the slow Liberty corner (0.46 ns) plus the clock driver's delay at ss_cold (0.39 ns), by which the register's edge leads the encoder's, and a hold budget of 0. Each slack is therefore the margin left to that register after its own setup or hold time. The comparators' outputs reach the encoder's capture rank directly on CLKD, and their hold is taken on the transistors as the earliest THERM change after the capture edge at CLKD. The transistor DOUT figures are the times from a DOUT change to the rising CLK edge at the bench's DOUT flip-flops that captures it, and from that edge to the next change, with no setup or hold time taken off.
@@ -131,11 +136,11 @@ DOUT hold slack, ff_n40C_1v95 Liberty         0.205 ns    ``make flow`` (dout_ho
 RST_N recovery slack, both Liberty corners    0.697 ns    ``make flow`` (recovery_slack_ns)
 RST_N removal slack, both Liberty corners     0.849 ns    ``make flow`` (removal_slack_ns)
 THERM after the capture edge, ff_cold         0.399 ns    ``convert`` in the CI run (therm_hold_ns), encoder RTL
-DOUT settled before the capturing CLK edge    3.210 ns    ``convert_cells`` at ss_cold (dout_setup_ns), transistors
-DOUT held after the capturing CLK edge        0.317 ns    ``convert_cells`` at ff_cold (dout_hold_ns), transistors
+DOUT settled before the capturing CLK edge    3.210 ns    ``convert_cells`` at ss_cold (dout_setup_ns), 16 input steps
+DOUT held after the capturing CLK edge        0.317 ns    ``convert_cells`` at ff_cold (dout_hold_ns), 16 input steps
 ============================================  ==========  =========================================================
 
-The transistor DOUT figures come from the run of ``make convert-cells`` (outside CI: ``convert``'s input with the kit-cell encoder and clock driver, extracted comparator slices and reference core), over every DOUT change from the first decision that the bench counts to the end of its record. Over the five corners that run gave 3.210 to 3.662 ns of setup and 0.317 to 0.726 ns of hold, with no wrong code, and scratch copies of it with the high phase at 40% and at 60% at ss_cold and ff_cold gave no wrong code either (design notes, Duty cycle on the transistors). THERM's figure comes from ``convert`` in the clean-clone CI run, on the same extracted slices and reference core with the encoder RTL and its pin loads, and the kit-cell run gave 0.401 ns there. The kit's slow Liberty is slower than the transistor models at ss_cold (see the Slow Liberty entry of the design notes), so the flow's slack is the figure to budget from.
+The transistor DOUT figures come from the run of ``make convert-cells`` (outside CI: ``convert``'s input with the kit-cell encoder and clock driver, extracted comparator slices and reference core), over every DOUT change from the first decision that the bench counts to the end of its record. Over the five corners that run gave 3.210 to 3.662 ns of setup and 0.317 to 0.726 ns of hold, with no wrong code, and scratch copies of it with the high phase at 40% and at 60% at ss_cold and ff_cold gave no wrong code either (design notes, Duty cycle on the transistors). THERM's figure comes from ``convert`` in the clean-clone CI run, on the same extracted slices and reference core with the encoder RTL and its pin loads, and the kit-cell run gave 0.401 ns there. The 16 mid-code input steps do not exercise the encoder's longest search paths, and a full-scale sine settles DOUT later: a scratch copy of the power bench's 117.19 MHz full-scale sine (32 samples) with the kit-cell encoder at ss_cold gave 3.185 ns. The 123.05 MHz sine of 128 samples was not run with the kit-cell encoder. The kit's slow Liberty is also slower than the transistor models at ss_cold (see the Slow Liberty entry of the design notes), so the flow's slack is the figure to budget from.
 
 Model
 -----

@@ -18,7 +18,7 @@ Fifteen comparators see the same near-Nyquist input, so their kickback and feedt
 
 ## Results
 
-All figures below come from one clean-clone run of `.ci/run` on commit 5c8fbbc, the first with the supply damping (`signoff run` on `signoff/comparator.toml`, `signoff/littap.toml` and `signoff/refcore.toml`, ngspice with the gear method and KLU). The converter benches simulate the reference core and the 15 comparator slices as extracted from their layouts (capacitance only), with the schematic bias, clock driver and decoupling, and `signoff` labels those rows "on the schematic" even so. `gates` simulates the extracted core with schematic preamps as its load, in both configurations. `offset` and the preamp's gain, bandwidth and output common mode are taken on the extracted slice, and the tail margin on a schematic copy of the preamp beside it. `bias` is a schematic bench that carries the drawn metal4 rail bus as kit resistors. `sine`, `convert`, `ramp` and `sine300` run the encoder as its RTL through d_cosim with its pin capacitance, and `power` runs it as kit-cell transistors. Outside CI, `make convert-cells` runs `convert`'s input with the kit-cell encoder at the five corners, for its codes and DOUT's timing at the bench's load flip-flops. `agreement` and `sndr` rest on the real-number model, whose parameters come from block simulations at the bench's corner on the same netlists, the extracted slices among them. The typical corner is tt, 1.80 V, 27 C, and the worst is taken over the five corners of `signoff/corners.toml` (tt, ss_cold, ss_hot, ff_cold, ff_hot). A single bench at tt is `make bench` (once, for the encoder netlist, its RTL for d_cosim, the drawn layouts and the model) followed by `signoff sim signoff/littap.toml BENCH --corner tt`. doc/datasheet.rst gives every row with its least, typical and greatest figure.
+All figures below come from one clean-clone run of `.ci/run` on commit 5c8fbbc, the first with the supply damping (`signoff run` on `signoff/comparator.toml`, `signoff/littap.toml` and `signoff/refcore.toml`, ngspice with the gear method and KLU). The converter benches simulate the reference core and the 15 comparator slices as extracted from their layouts (capacitance only), with the schematic bias, clock driver and decoupling, and `signoff` labels those rows "on the schematic" even so. They feed each supply and ground pin through 0.5 ohm with no inductance and no package, and doc/package.rst gives the tap rows with the datasheet's connection. `gates` simulates the extracted core with schematic preamps as its load, in both configurations. `offset` and the preamp's gain, bandwidth and output common mode are taken on the extracted slice, and the tail margin on a schematic copy of the preamp beside it. `bias` is a schematic bench that carries the drawn metal4 rail bus as kit resistors. `sine`, `convert`, `ramp` and `sine300` run the encoder as its RTL through d_cosim with its pin capacitance, and `power` runs it as kit-cell transistors. Outside CI, `make convert-cells` runs `convert`'s input with the kit-cell encoder at the five corners, for its codes and DOUT's timing at the bench's load flip-flops. `agreement` and `sndr` rest on the real-number model, whose parameters come from block simulations at the bench's corner on the same netlists, the extracted slices among them. The typical corner is tt, 1.80 V, 27 C, and the worst is taken over the five corners of `signoff/corners.toml` (tt, ss_cold, ss_hot, ff_cold, ff_hot). A single bench at tt is `make bench` (once, for the encoder netlist, its RTL for d_cosim, the drawn layouts and the model) followed by `signoff sim signoff/littap.toml BENCH --corner tt`. doc/datasheet.rst gives every row with its least, typical and greatest figure.
 
 `sine` and `bypass` take a 200 ps maximum time step. It reads the ladder-side ripple peak, a kick about 50 ps wide, about 0.02 mV lower than a 40 ps step does (design notes, Ripple read from a 50 ps kick).
 
@@ -52,7 +52,7 @@ All figures below come from one clean-clone run of `.ci/run` on commit 5c8fbbc, 
 | Earliest THERM change after the capture edge at the encoder's CLKD pin | convert | ff_cold and ff_hot only | 0.399 ns (ff_cold) | 0.04 ns | met |
 | Route and antenna violations of the routed encoder | flow | 0 and 0 | no corner | 0 | met |
 | Ladder-side ripple over that with the gates bypassed (stretch, tt, ss_hot and ff_cold) | bypass | 0.164 | 0.191 (ff_cold) | 0.5 | met |
-| Missing codes at 300 MS/s, 64 samples of a 145.31 MHz full-scale sine (stretch, tt, ss_hot and ff_cold) | sine300 | 0 | 0 | 0 | met |
+| Missing codes at 300 MS/s, 64 samples of a 145.31 MHz full-scale sine (stretch, tt, ss_hot and ff_cold only, encoder as RTL; not specified at ss_cold, where the flow's slack at 3.33 ns would be about -0.21 ns, datasheet) | sine300 | 0 | 0 (three corners) | 0 | met |
 
 The gate and impedance rows are held in both configurations with the same figures. The drawn reference core is 412 by 26 um. The comparator slice is 24.84 by 76.4 um (1,898 um2), and its row of 15 is 372.6 by 76.4 um, which sits on the core's top edge with slice k over tap k. Both pass DRC in the PDK's KLayout deck and Magic's rules and match their schematics in LVS. The routed encoder has 65 cells on 778 um2 of cells in a 53.7 by 53.7 um die (`make flow`), with its registers on the CLK pin and no clock tree. The macro's decoupling and supply damping (about 520 pF of kit MOS capacitors, 66,000 um2 of gate, with three kit poly resistors) are in the schematic and not drawn yet.
 
