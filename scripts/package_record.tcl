@@ -55,17 +55,9 @@ proc package_record::routes {folder} {
     return $found
 }
 
-# routes with the longest and most resistive first
+# routes with the longest and most resistive first; lsort is stable, so the inductance sorts last
 proc package_record::route_order {routes} {
-    lsort -command [list apply {{a b} {
-        foreach index {0 1} {
-            set order [expr {[lindex $b $index] < [lindex $a $index] ? -1 : [lindex $b $index] > [lindex $a $index]}]
-            if {$order != 0} {
-                return $order
-            }
-        }
-        return 0
-    }}] $routes
+    lsort -real -decreasing -index 0 [lsort -real -decreasing -index 1 $routes]
 }
 
 proc package_record::route_label {route} {
