@@ -117,7 +117,7 @@ xcy9 VSSA VDDD VSSA VSSA sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4
 * The pin routes ring against the banks near the clock's harmonics, and VSSA carries the ring into
 * every tap. Each supply pair gets a capacitor larger than its bank through a resistor near the
 * loop impedance, so that the ring is damped and the banks keep their own path for the latch charge.
-xrdampd VDDD dampd sky130_fd_pr__res_generic_po w=16 l=1 $ 3 ohm; 2 to 4.5 ohm damp alike over 0.1 to 1 nH routes
+xrdampd VDDD dampd sky130_fd_pr__res_generic_po w=16 l=1 $ 3 ohm, and 2 to 4.5 ohm damp alike over 0.1 to 1 nH routes
 xdd1 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ 38 units, 150 pF, above the 99 pF bank
 xdd2 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 xdd3 VSS dampd VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
