@@ -16,13 +16,11 @@ namespace eval package_record {
         power_mw {} "Power (mW)"
     }
 
-    # figures of the pin-route table
-    variable route_figures {
-        tap_error_mv "Tap-8 error at the decision instants (mV), limit 5"
-        ladder_ripple_mv "Ladder-side ripple at tap 8 (mV)"
-        missing_codes "Missing codes, limit 0"
-        vssa_bounce_mv "VSSA against the references' ground, peak (mV)"
-    }
+    # figures of the pin-route tables
+    variable route_figures {tap_error_mv ladder_ripple_mv missing_codes vssa_bounce_mv}
+
+    # the deck's own route, which the runs at a bare corner take
+    variable stated_route {1e-09 0.5}
 }
 
 proc package_record::cell {value} {
@@ -70,8 +68,12 @@ proc package_record::write {folder output} {
     variable benches
     variable figures
     variable route_figures
+    variable stated_route
 
     set routes [routes $folder]
+    foreach corner $corners {
+        dict set routes $stated_route $corner [file join $folder spec package $corner]
+    }
 
     # netlists as the run's own cell file names them
     set cells [join [measure::read_lines [file join $folder spec package tt cells.spice] "cell file"] \n]
@@ -105,18 +107,17 @@ proc package_record::write {folder output} {
 
     lappend lines ""
     lappend lines "``package`` at other routes inside the datasheet's range, every supply and ground pin through the same inductance and resistance. The first row of each table is the route of the table above. A route that the sign-off configuration runs at fewer corners leaves the others not run."
-    foreach {name label} $route_figures {
+    foreach name $route_figures {
+        set at [lsearch -exact $figures $name]
+        lassign [lrange $figures $at+1 $at+2] limit label
+        set title $label[expr {$limit eq "" ? "" : ", limit $limit"}]
         lappend lines ""
-        lappend lines ".. list-table:: $label"
+        lappend lines ".. list-table:: $title"
         lappend lines "   :header-rows: 1"
         lappend lines ""
         lappend lines "   * - Pin route"
         foreach corner $corners {
             lappend lines "     - $corner"
-        }
-        lappend lines "   * - 1 nH, 0.5 ohm"
-        foreach corner $corners {
-            lappend lines "     - [cell [measure::printed [file join $folder spec package $corner post.log] $name]]"
         }
         foreach route [route_order [dict keys $routes]] {
             lappend lines "   * - [route_label $route]"
