@@ -154,4 +154,4 @@ CI is budgeted in CPU-minutes, because its run is cut off after 120 minutes and 
 | gate-tie fault (convert at tt) | | 1 | 1.3 min | 1.6 min | 16 min |
 | encoder fault (logic) | | 1 | 0.3 min | 0.3 min | 5 min |
 
-The whole `.ci/run` in a clean-clone run of commit 5c8fbbc took 103.1 CPU-minutes (user and system time of every process it started) and 16.5 minutes of wall time on eight cores with nothing else running, ending SIGNOFF PASS for `signoff/comparator.toml` and `signoff/refcore.toml` and SIGNOFF OPEN for `signoff/littap.toml`, with all four faults caught. The same benches without the supply damping took 105.2 CPU-minutes in a run of b2666d2 and 108.3 in one of e12ec9c, the benches before the whole-cycle encoder and the offset mean row took 104.8 CPU-minutes in one clean-clone run, and two runs of the benches before the codes-only benches took their looser tolerance, with identical figures, took 110.4 and 120.9 CPU-minutes, so the same benches vary by about a tenth from run to run on this machine. The rest of the CPU time goes to the builds, `make test`, the layouts' extraction, DRC and LVS, the post scripts and the short offset runs. The run is within the budget of 120 CPU-minutes and over the aim of 100, which stays in `signoff/pending`. The specification's 30-minute aim is met on eight cores only. On two cores the same work takes at least 52 minutes on this machine, about 103 minutes on a machine twice as slow, and about 119 minutes on one 2.3 times slower, which is at CI's cut-off. The ramp is the largest part, because its 16 samples a code at every corner take 272 clock cycles of the whole converter, and every clock cycle of the converter costs about 1.2 to 1.9 s of CPU with the 15 extracted slices. The design notes give the levers taken and the ones tried and not taken (CI time on a two-core machine, Codes at a looser tolerance).
+The whole `.ci/run` in a clean-clone run of commit 5c8fbbc took 103.1 CPU-minutes (user and system time of every process it started) and 16.5 minutes of wall time on eight cores with nothing else running, ending SIGNOFF PASS for `signoff/comparator.toml` and `signoff/refcore.toml` and SIGNOFF OPEN for `signoff/littap.toml`, with all four faults caught. A clean-clone run of b82c9ef, whose later commits change only the documents, the package record's generator and a comment, gave identical figures in 91.4 CPU-minutes and 14.9 minutes. The same benches without the supply damping took 105.2 CPU-minutes in a run of b2666d2 and 108.3 in one of e12ec9c, the benches before the whole-cycle encoder and the offset mean row took 104.8 CPU-minutes in one clean-clone run, and two runs of the benches before the codes-only benches took their looser tolerance, with identical figures, took 110.4 and 120.9 CPU-minutes, so the same benches vary by about a tenth from run to run on this machine. The rest of the CPU time goes to the builds, `make test`, the layouts' extraction, DRC and LVS, the post scripts and the short offset runs. The run is within the budget of 120 CPU-minutes and over the aim of 100, which stays in `signoff/pending`. The specification's 30-minute aim is met on eight cores only. On two cores the same work takes at least 52 minutes on this machine, about 103 minutes on a machine twice as slow, and about 119 minutes on one 2.3 times slower, which is at CI's cut-off. The ramp is the largest part, because its 16 samples a code at every corner take 272 clock cycles of the whole converter, and every clock cycle of the converter costs about 1.2 to 1.9 s of CPU with the 15 extracted slices. The design notes give the levers taken and the ones tried and not taken (CI time on a two-core machine, Codes at a looser tolerance).
